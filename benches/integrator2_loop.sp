@@ -34,7 +34,7 @@ rclr VSS CLR 100
 rclrb VDD CLRB 100
 
 * second integrator, probes between its outputs and its feedback nets
-xi2 V1P V1N UP UN OUTP OUTN FBP FBN VCM VCMI IB_INT2
+xi2 V1P V1N UP UN OUTP OUTN FBP FBN VCM VCMI IB_INT2 LOWPOWER
 + P1 P1B P1E P1EB P2 P2B P2E P2EB CLR CLRB VDD VSS integrator2
 vprp OUTP FBP dc 0 ac 0
 iprp 0 OUTP dc 0 ac 0
@@ -57,224 +57,27 @@ xres OUTP OUTN RP RN RP RN D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5 T4 T8 T12 V
 
 * Hold every node that only capacitors define through 1 TOhm. The first operating
 * point drives each resistor from a high-gain copy of the switched-capacitor
-* equilibrium; the resistors are then tied to fixed sources at those values, so
+* equilibrium, with the output at its target vt; the resistors are then tied to fixed sources at those values, so
 * the ac runs see only the resistors. The residue amplifier's summing nodes,
 * floating in P1, go to VCMI.
-.param dcfix=0 dcm=0
-.param f2p=0.35 f2n=0.35 f2c=0.6
-bh2p H2P 0 v = dcfix ? f2p : v(xi2.sump) + 1e3*(v(VCMI) + dcm - (v(xi2.sump) + v(xi2.sumn))/2) + 1e3*(v(OUTP) - v(OUTN))
-bh2n H2N 0 v = dcfix ? f2n : v(xi2.sumn) + 1e3*(v(VCMI) + dcm - (v(xi2.sump) + v(xi2.sumn))/2) - 1e3*(v(OUTP) - v(OUTN))
-bh2c H2C 0 v = dcfix ? f2c : v(xi2.xota.cmc) + 1e4*((v(OUTP) + v(OUTN))/2 - v(VCM) - v(xi2.xota.cmc) + v(xi2.xota.vbp))
-rh2p H2P xi2.sump 1e12
-rh2n H2N xi2.sumn 1e12
-rh2c H2C xi2.xota.cmc 1e12
+.param dcfix=0 dcm=0 vt=0
+.param faph=0.35 fanh=0.35 fach=0.6 fadh=0.6 fapl=0 fanl=0 facl=0 fadl=0
+bhap HAP 0 v = dcfix ? faph + fapl : v(xi2.sump) + 1e6*(v(VCMI) + dcm - (v(xi2.sump) + v(xi2.sumn))/2) + 1e6*(v(OUTP) - v(OUTN) - vt)
+bhan HAN 0 v = dcfix ? fanh + fanl : v(xi2.sumn) + 1e6*(v(VCMI) + dcm - (v(xi2.sump) + v(xi2.sumn))/2) - 1e6*(v(OUTP) - v(OUTN) - vt)
+bhac HAC 0 v = dcfix ? fach + facl : v(xi2.xota.cmc) + 1e4*((v(OUTP) + v(OUTN))/2 - v(VCM) - v(xi2.xota.cmc) + v(xi2.xota.vbp))
+bhad HAD 0 v = dcfix ? fadh + fadl : v(xi2.xotb.cmc) + 1e4*((v(OUTP) + v(OUTN))/2 - v(VCM) - v(xi2.xotb.cmc) + v(xi2.xotb.vbp))
+rhap HAP xi2.sump 1e12
+rhan HAN xi2.sumn 1e12
+rhac HAC xi2.xota.cmc 1e12
+rhad HAD xi2.xotb.cmc 1e12
 rhrp VCMI xres.sump 1e12
 rhrn VCMI xres.sumn 1e12
 
 .control
-set num_threads=1
-set dm_worst = 1000
-set cm_worst = 1000
-set sat_worst = 1000
-set done = 0
-
-foreach ph 1 2
-  foreach shift 0 -0.1 0.1
-    echo "phase P$ph, input common mode shifted by $shift V"
-    alterparam phase = $ph
-    alterparam dcm = $shift
-    alterparam dcfix = 0
-    reset
-    op
-    let h2p = v(H2P)
-    let h2n = v(H2N)
-    let h2c = v(H2C)
-    alterparam f2p = $&h2p
-    alterparam f2n = $&h2n
-    alterparam f2c = $&h2c
-    alterparam dcfix = 1
-    reset
-    op
-    let vout = v(OUTP) - v(OUTN)
-    let vocm = (v(OUTP) + v(OUTN))/2
-    let vicm = (v(xi2.sump) + v(xi2.sumn))/2
-    echo "  output $&vout V differential, $&vocm V common, input common mode $&vicm V"
-
-    * least saturation margin over the amplifier and its bias devices
-    let satmin = 1
-    let margin = abs(@m.xi2.xota.xmb0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi2.xota.xmb0.msky130_fd_pr__nfet_01v8[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    let margin = abs(@m.xi2.xota.xmb1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi2.xota.xmb1.msky130_fd_pr__nfet_01v8[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    let margin = abs(@m.xi2.xota.xmb2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xi2.xota.xmb2.msky130_fd_pr__pfet_01v8[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    let margin = abs(@m.xi2.xota.xmb3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi2.xota.xmb3.msky130_fd_pr__nfet_01v8[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    let margin = abs(@m.xi2.xota.xmb4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xi2.xota.xmb4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    let margin = abs(@m.xi2.xota.xmb5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xi2.xota.xmb5.msky130_fd_pr__pfet_01v8[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    let margin = abs(@m.xi2.xota.xmb6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi2.xota.xmb6.msky130_fd_pr__nfet_01v8[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    let margin = abs(@m.xi2.xota.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xi2.xota.xmt.msky130_fd_pr__pfet_01v8[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    let margin = abs(@m.xi2.xota.xmip.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xi2.xota.xmip.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    let margin = abs(@m.xi2.xota.xmin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xi2.xota.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    let margin = abs(@m.xi2.xota.xmsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi2.xota.xmsp.msky130_fd_pr__nfet_01v8[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    let margin = abs(@m.xi2.xota.xmsn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi2.xota.xmsn.msky130_fd_pr__nfet_01v8[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    let margin = abs(@m.xi2.xota.xmcp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi2.xota.xmcp.msky130_fd_pr__nfet_01v8[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    let margin = abs(@m.xi2.xota.xmcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi2.xota.xmcn.msky130_fd_pr__nfet_01v8[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    let margin = abs(@m.xi2.xota.xmqp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xi2.xota.xmqp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    let margin = abs(@m.xi2.xota.xmqn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xi2.xota.xmqn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    let margin = abs(@m.xi2.xota.xmlp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xi2.xota.xmlp.msky130_fd_pr__pfet_01v8[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    let margin = abs(@m.xi2.xota.xmln.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xi2.xota.xmln.msky130_fd_pr__pfet_01v8[vdsat])
-    if margin < satmin
-      let satmin = margin
-    end
-    echo "  least saturation margin $&satmin V"
-    let worst = $sat_worst
-    if satmin < worst
-      set sat_worst = "$&satmin"
-    end
-    let count = $done + 1
-    set done = "$&count"
-
-    if $shift = 0
-      * differential loop: equal and opposite injection on both sides
-      alter vprp acmag = 1
-      alter vprn acmag = 1
-      alter vprn acphase = 180
-      alter iprp acmag = 0
-      alter iprn acmag = 0
-      ac dec 20 1e4 1e10
-      let va = (v(OUTP) - v(OUTN))/2
-      let ia = (i(vprp) - i(vprn))/2
-      set plota = $curplot
-      alter vprp acmag = 0
-      alter vprn acmag = 0
-      alter iprp acmag = 1
-      alter iprn acmag = 1
-      alter iprn acphase = 180
-      ac dec 20 1e4 1e10
-      let vb = (v(OUTP) - v(OUTN))/2
-      let ib = (i(vprp) - i(vprn))/2
-      let loop = -1/(1 - 1/(2*({$plota}.ia*vb - {$plota}.va*ib) + {$plota}.va + ib))
-      let gain = db(loop)
-      let phi = 180*cph(loop)/pi
-      let phi = phi - 360*floor(phi[0]/360 + 0.5)
-      let k = length(gain) - 1
-      while (k > 0) & (gain[k] < 0)
-        let k = k - 1
-      end
-      let pm = 180 + phi[k] + (phi[k+1] - phi[k])*gain[k]/(gain[k] - gain[k+1])
-      let fc = frequency[k]
-      let g0 = gain[0]
-      echo "  differential margin $&pm degrees at $&fc Hz, gain $&g0 dB at 10 kHz"
-      let worst = $dm_worst
-      if pm < worst
-        set dm_worst = "$&pm"
-      end
-      let count = $done + 1
-      set done = "$&count"
-
-      * common-mode loop: equal injection on both sides
-      alter iprp acmag = 0
-      alter iprn acmag = 0
-      alter iprn acphase = 0
-      alter vprp acmag = 1
-      alter vprn acmag = 1
-      alter vprn acphase = 0
-      ac dec 20 1e4 1e10
-      let va = (v(OUTP) + v(OUTN))/2
-      let ia = (i(vprp) + i(vprn))/2
-      set plota = $curplot
-      alter vprp acmag = 0
-      alter vprn acmag = 0
-      alter iprp acmag = 1
-      alter iprn acmag = 1
-      ac dec 20 1e4 1e10
-      let vb = (v(OUTP) + v(OUTN))/2
-      let ib = (i(vprp) + i(vprn))/2
-      let loop = -1/(1 - 1/(2*({$plota}.ia*vb - {$plota}.va*ib) + {$plota}.va + ib))
-      let gain = db(loop)
-      let phi = 180*cph(loop)/pi
-      let phi = phi - 360*floor(phi[0]/360 + 0.5)
-      let k = length(gain) - 1
-      while (k > 0) & (gain[k] < 0)
-        let k = k - 1
-      end
-      let pm = 180 + phi[k] + (phi[k+1] - phi[k])*gain[k]/(gain[k] - gain[k+1])
-      let fc = frequency[k]
-      let g0 = gain[0]
-      echo "  common-mode margin $&pm degrees at $&fc Hz, gain $&g0 dB at 10 kHz"
-      let worst = $cm_worst
-      if pm < worst
-        set cm_worst = "$&pm"
-      end
-      let count = $done + 1
-      set done = "$&count"
-      alter iprp acmag = 0
-      alter iprn acmag = 0
-    end
-  end
-end
-
-* Report failing figures unless all six operating points and four loops ran.
-let dm_pm = $dm_worst
-let cm_pm = $cm_worst
-let sat_mv = 1000*$sat_worst
-if $done < 10
-  echo "only $done of 10 analyses completed"
-  let dm_pm = -1
-  let cm_pm = -1
-  let sat_mv = -1
-end
-echo "dm_pm_deg = $&dm_pm"
-echo "cm_pm_deg = $&cm_pm"
-echo "sat_margin_mv = $&sat_mv"
+set dut = xi2
+set swing = 0.4
+set held = ( ap an ac ad )
 .endc
+.include $ROOT/benches/integrator_loop.inc
 
 .end

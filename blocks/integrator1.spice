@@ -1,13 +1,12 @@
 * first integrator
 
-.include ../build/xschem/ota_folded_cascode.spice
 
-.subckt integrator1 INP INN OUTP OUTN FBP FBN VREFP VREFN VCM VCMI IBIAS
+.subckt integrator1 INP INN OUTP OUTN FBP FBN VREFP VREFN VCM VCMI IBIAS LOWPOWER
 + P1 P1B P1E P1EB P2 P2B P2E P2EB CLR CLRB
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 VDD VSS
 
 * amplifier, summing nodes SUMP (feedback to FBP) and SUMN
-xota SUMN SUMP OUTP OUTN FBP FBN VCM IBIAS P1 P1B P2 P2B VDD VSS ota_folded_cascode
+xota SUMN SUMP OUTP OUTN FBP FBN VCM IBIAS LOWPOWER P1 P1B P2 P2B VDD VSS ota_folded_cascode
 
 * integrating capacitors, 8 units a side
 XCIP0 SUMP FBP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1 $ 50 fF unit, own instance so it mismatches
@@ -280,14 +279,29 @@ XMRP14L BP14 B14 VREFN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as
 XMRN14L BN14 A14 VREFN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
 XMRN14H BN14 BB14 VREFP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
-* unit 15, parked at VREFN on both sides in P2
+* unit 15 samples the input but takes no part in the DAC: in P2 both plates go to
+* VCM, which leaves no common-mode charge on the summing nodes
 XCP15 TOPP BP15 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 XMSP15N BP15 P1 INP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 XMSP15P BP15 P1B INP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 XCN15 TOPN BN15 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 XMSN15N BN15 P1 INN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 XMSN15P BN15 P1B INN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-XMRP15 BP15 P2 VREFN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
-XMRN15 BN15 P2 VREFN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
+XMRP15N BP15 P2 VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 $ mid-rail, so lvt like the input gates
+XMRP15P BP15 P2B VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XMRN15N BN15 P2 VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XMRN15P BN15 P2B VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+* estimated wire loads, dropped once the block is drawn
+cwsp SUMP VSS 10f
+cwsn SUMN VSS 10f
+cwtp TOPP VSS 25f
+cwtn TOPN VSS 25f
+cwop OUTP VSS 15f
+cwon OUTN VSS 15f
+cwfp FBP VSS 10f
+cwfn FBN VSS 10f
+cwip INP VSS 40f
+cwin INN VSS 40f
 
 .ends integrator1

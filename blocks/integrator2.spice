@@ -1,12 +1,13 @@
 * second integrator
 
-.include ../build/xschem/ota_folded_cascode.spice
 
-.subckt integrator2 V1P V1N UP UN OUTP OUTN FBP FBN VCM VCMI IBIAS
+.subckt integrator2 V1P V1N UP UN OUTP OUTN FBP FBN VCM VCMI IBIAS LOWPOWER
 + P1 P1B P1E P1EB P2 P2B P2E P2EB CLR CLRB VDD VSS
 
-* amplifier, summing nodes SUMP (feedback to FBP) and SUMN
-xota SUMN SUMP OUTP OUTN FBP FBN VCM IBIAS P1 P1B P2 P2B VDD VSS ota_folded_cascode
+* amplifier, two OTA cells in parallel for twice the first integrator's gm,
+* because V2 carries both samplers; IBIAS (two units) splits between them
+xota SUMN SUMP OUTP OUTN FBP FBN VCM IBIAS LOWPOWER P1 P1B P2 P2B VDD VSS ota_folded_cascode
+xotb SUMN SUMP OUTP OUTN FBP FBN VCM IBIAS LOWPOWER P1 P1B P2 P2B VDD VSS ota_folded_cascode
 
 * integrating capacitors, 4 units a side
 XCIP0 SUMP FBP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1 $ 50 fF unit, own instance so it mismatches
@@ -63,5 +64,15 @@ XMUPCN UAP UCLR VCM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.
 XMUPCP UAP UCLRB VCM VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 XMUNCN UAN UCLR VCM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
 XMUNCP UAN UCLRB VCM VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+
+* estimated wire loads
+cwsp SUMP VSS 10f
+cwsn SUMN VSS 10f
+cwop OUTP VSS 20f
+cwon OUTN VSS 20f
+cwfp FBP VSS 10f
+cwfn FBN VSS 10f
+cw2p C2TP VSS 3f
+cw2n C2TN VSS 3f
 
 .ends integrator2

@@ -29,12 +29,12 @@ xclr_inv RESET_N VSS VSS VDD VDD CLR sky130_fd_sc_hd__inv_2
 xclr_buf CLR VSS VSS VDD VDD CLRB sky130_fd_sc_hd__inv_2
 
 * first integrator, fixed unit map: pairs from the registered coarse code, three fine units
-xint1 INP INN V1P V1N V1P V1N VREFP VREFN VCM VCMI IB_INT1
+xint1 INP INN V1P V1N V1P V1N VREFP VREFN VCM VCMI IB_INT1 LOWPOWER
 + P1 P1B P1E P1EB P2 P2B P2E P2EB CLR CLRB
 + DR0 DR0 DR1 DR1 DR2 DR2 DR3 DR3 DR4 DR4 DR5 DR5 F0 F1 F2 VDD VSS integrator1
 
 * second integrator, output is the feed-forward sum V2 = W/2
-xint2 V1P V1N INP INN V2P V2N V2P V2N VCM VCMI IB_INT2
+xint2 V1P V1N INP INN V2P V2N V2P V2N VCM VCMI IB_INT2 LOWPOWER
 + P1 P1B P1E P1EB P2 P2B P2E P2EB CLR CLRB VDD VSS integrator2
 
 * coarse flash, D1 registered at P2 and again at P1 for the pins
@@ -48,5 +48,21 @@ xres V2P V2N RP RN RP RN D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5 T4 T8 T12 VCM
 
 * fine flash fires as P1 falls
 xfine RP RN T6 T8 T10 P1B P1 F0 F1 F2 FINE0 FINE1 FINE2 VDD VSS fine_flash
+
+* estimated wire loads of the routes between blocks
+cwp1 P1 VSS 80f
+cwp1b P1B VSS 80f
+cwp1e P1E VSS 60f
+cwp1eb P1EB VSS 60f
+cwp2 P2 VSS 80f
+cwp2b P2B VSS 80f
+cwp2e P2E VSS 60f
+cwp2eb P2EB VSS 60f
+cwv1p V1P VSS 20f
+cwv1n V1N VSS 20f
+cwv2p V2P VSS 40f
+cwv2n V2N VSS 40f
+cwrp RP VSS 15f
+cwrn RN VSS 15f
 
 .ends ovadsm

@@ -6,38 +6,111 @@ set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/t
 file mkdir $scratch
 set passed 0
 set failed 0
+set misses {}
 set period 62.5e-9
 set vdd 1.8
+set vcm 0.9
+set reference 0.8
 
-# Write a wrdata table for a list of codes, one a clock from clock 0
-proc write_codes {path codes {units_offset {}} {v1 {}} {v2 {}}} {
-    global period vdd
-    set names {coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 v1 v2}
+# Quantize V2 as the two-step quantizer does: coarse count, fine count, code
+proc quantize {v2} {
+    global reference
+    set w [expr {$v2 / ($reference / 2)}]
+    set coarse [expr {int(round(4 * $w)) + 3}]
+    set coarse [expr {max(0, min(6, $coarse))}]
+    set residue [expr {4 * ($w - ($coarse - 3) / 4.0)}]
+    set fine [expr {$residue < -0.5 ? 0 : $residue < 0 ? 1 : $residue < 0.5 ? 2 : 3}]
+    return [list $coarse $fine [expr {4 * $coarse + 2 * $fine - 15}]]
+}
+
+# Run the loop equations for a list of inputs (fractions of full scale).
+# Options change one thing at a time: step1 and direct scale the first
+# integrator's step and the direct path, settle leaves V2 that fraction of
+# its last step short, and kick adds volts to the V2 that the quantizer sees
+# at one clock, as a comparator kicking its own input would.
+proc loop {inputs args} {
+    global reference
+    set options [dict merge {step1 1.0 direct 1.0 settle 0.0 kick {}} $args]
+    set v1 0.0
+    set running 0.0
+    set v2 0.0
+    set clocks {}
+    foreach u $inputs {
+        set seen $v2
+        set kick [dict get $options kick]
+        if {[llength $kick] && [llength $clocks] == [lindex $kick 0]} {
+            set seen [expr {$v2 + [lindex $kick 1]}]
+        }
+        lassign [quantize $seen] coarse fine code
+        set y [expr {$code / 16.0}]
+        set v1 [expr {$v1 + [dict get $options step1] * 2 * $reference * ($u - $y)}]
+        set running [expr {$running + $v1}]
+        set target [expr {$reference / 2 * $u + [dict get $options direct] * 0.25 * $v1 + 0.25 * $running}]
+        set settle [dict get $options settle]
+        set v2 [expr {(1 - $settle) * $target + $settle * $v2}]
+        lappend clocks [list $u $coarse $fine $code $v1 $v2]
+    }
+    return $clocks
+}
+
+# Write a wrdata table as the converter bench does. Clock n has P1 from CLK
+# rising at (n + 1/2) periods and P2 from the next half period. The units carry
+# the input in P1 and the code of the clock in P2, and the pins show that code
+# from the P1 edge that follows it. Options: pins maps a clock to a pin row.
+proc write_codes {path clocks args} {
+    global period vdd vcm reference
+    set options [dict merge {pins {} columns {}} $args]
+    set names {coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 v1 v2 u p1e p2e}
     for {set unit 0} {$unit < 15} {incr unit} {lappend names unit$unit}
+    if {[llength [dict get $options columns]]} {set names [dict get $options columns]}
     set stream [open $path w]
     puts $stream "time [join $names { }]"
-    set clocks [llength $codes]
+    set count [llength $clocks]
     set step 0.5e-9
-    set stop [expr {$period / 2 + ($clocks + 2) * $period}]
+    set stop [expr {$period / 2 + ($count + 2) * $period}]
     for {set time 0.0} {$time < $stop} {set time [expr {$time + $step}]} {
         set clock [expr {int(floor(($time - $period / 2) / $period))}]
         set phase [expr {$time - $period / 2 - $clock * $period}]
-        # pins show the code of the previous clock from 3 ns after the rising edge
+        set in_p1 [expr {$clock >= 0 && $phase >= 1e-9 && $phase < $period / 2 - 0.5e-9}]
+        set p1e [expr {$clock >= 0 && $phase >= 1e-9 && $phase < $period / 2 - 1e-9}]
+        set p2e [expr {$phase >= $period / 2 + 1e-9 || $phase < 0.5e-9}]
+
+        # the clock whose P2 is under way, or last ended
+        set driven [expr {$phase >= $period / 2 ? $clock : $clock - 1}]
+        set record [lindex $clocks [expr {max(0, min($count - 1, $driven))}]]
+        lassign $record u coarse fine code v1 v2
+        set settled [expr {$driven >= 0 && $driven < $count && !($phase >= $period / 2 && $phase < $period / 2 + 2e-9)}]
+
+        # pins from 3 ns after the rising edge that ends the clock
         set shown [expr {$phase >= 3e-9 ? $clock - 1 : $clock - 2}]
-        set code [expr {$shown >= 0 && $shown < $clocks ? [lindex $codes $shown] : -15}]
-        set coarse [expr {min(6, ($code + 15) / 4)}]
-        set fine [expr {($code + 15 - 4 * $coarse) / 2}]
-        # units carry the code of the current clock in its P2 half
-        set driven [expr {$phase >= $period / 2 + 2e-9 ? $clock : $clock - 1}]
-        set unit_code [expr {$driven >= 0 && $driven < $clocks ? [lindex $codes $driven] : -15}]
-        set high [expr {($unit_code + 15) / 2}]
-        if {[dict exists $units_offset $driven]} {incr high [dict get $units_offset $driven]}
+        set pin_code [expr {$shown >= 0 && $shown < $count ? [lindex $clocks $shown 3] : -15}]
+        set pin_coarse [expr {$shown >= 0 && $shown < $count ? [lindex $clocks $shown 1] : 0}]
+        set pin_fine [expr {$shown >= 0 && $shown < $count ? [lindex $clocks $shown 2] : 0}]
+        set bits {}
+        for {set k 0} {$k < 6} {incr k} {lappend bits [expr {$k < $pin_coarse}]}
+        for {set k 0} {$k < 3} {incr k} {lappend bits [expr {$k < $pin_fine}]}
+        if {[dict exists $options pins $shown]} {set bits [dict get $options pins $shown]}
+
+        set values [dict create]
+        foreach name {coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2} bit $bits {
+            dict set values $name [expr {$bit ? $vdd : 0.0}]
+        }
+        set input_now [lindex [lindex $clocks [expr {max(0, min($count - 1, $clock))}]] 0]
+        dict set values v1 [expr {$settled || $phase < $period / 2 ? $v1 : 0.9 * $v1}]
+        dict set values v2 [expr {$settled || $phase < $period / 2 ? $v2 : 0.9 * $v2}]
+        dict set values u [expr {$input_now * $reference}]
+        dict set values p1e [expr {$p1e ? $vdd : 0.0}]
+        dict set values p2e [expr {$p2e ? $vdd : 0.0}]
+        set high [expr {($code + 15) / 2}]
+        for {set unit 0} {$unit < 15} {incr unit} {
+            if {$in_p1 || !$settled} {
+                dict set values unit$unit [expr {$vcm + $input_now * $reference / 2}]
+            } else {
+                dict set values unit$unit [expr {$unit < $high ? 1.3 : 0.5}]
+            }
+        }
         set row [list [format %.6e $time]]
-        for {set k 0} {$k < 6} {incr k} {lappend row [expr {$k < $coarse ? $vdd : 0.0}]}
-        for {set k 0} {$k < 3} {incr k} {lappend row [expr {$k < $fine ? $vdd : 0.0}]}
-        lappend row [expr {$v1 eq "" ? 0.01 : [lindex $v1 [expr {$driven % [llength $v1]}]]}]
-        lappend row [expr {$v2 eq "" ? 0.02 : [lindex $v2 [expr {$driven % [llength $v2]}]]}]
-        for {set unit 0} {$unit < 15} {incr unit} {lappend row [expr {$unit < $high ? 1.3 : 0.5}]}
+        foreach name $names {lappend row [dict get $values $name]}
         puts $stream [join $row " "]
     }
     close $stream
@@ -45,75 +118,123 @@ proc write_codes {path codes {units_offset {}} {v1 {}} {v2 {}}} {
 
 # Run the script and return its exit code and its figures
 proc run_codes {path args} {
-    global script period vdd
-    set status [catch {exec tclsh $script -file $path -period $period -vdd $vdd {*}$args 2>@1} output]
+    global script vdd
+    set status [catch {exec tclsh $script -file $path -vdd $vdd {*}$args 2>@1} output]
     set figures [dict create]
     foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {dict set figures $name $value}
     return [list $status $figures $output]
 }
 
+proc figure {figures name} {
+    if {[dict exists $figures $name]} {return [dict get $figures $name]}
+    return nan
+}
+
 proc check {name condition detail} {
-    global passed failed
+    global passed failed misses
     if {[uplevel 1 [list expr $condition]]} {
         incr passed
         puts "ok      $name"
     } else {
         incr failed
+        lappend misses $name
         puts "FAILED  $name: $detail"
     }
 }
 
-proc repeat_codes {pattern clocks} {
-    set codes {}
-    while {[llength $codes] < $clocks} {lappend codes {*}$pattern}
-    lrange $codes 0 [expr {$clocks - 1}]
+proc repeat {value count} {
+    set list {}
+    for {set k 0} {$k < $count} {incr k} {lappend list $value}
+    return $list
 }
 
-# Known answer: codes 3 and 5 alternate, mean 4/16 = 0.25
-set path [file join $scratch quarter.txt]
-write_codes $path [repeat_codes {3 5} 132]
+# Known answer: the ideal loop at a quarter of full scale
+puts "running the ideal loop at a DC input of 0.25"
+set ideal [loop [repeat 0.25 132]]
+set path [file join $scratch ideal.txt]
+write_codes $path $ideal
 lassign [run_codes $path] status figures output
-check "quarter scale reads 0.25" {$status == 0 && abs([dict get $figures y_mean] - 0.25) < 1e-9} $output
-check "quarter scale error is zero" {$status == 0 && [dict get $figures error_pct] == 0.0} $output
-check "consistent units give no count error" {$status == 0 && [dict get $figures unit_count_errors] == 0} $output
+check "ideal loop averages 0.25" {$status == 0 && abs([figure $figures y_mean] - 0.25) < 0.01} $output
+check "ideal loop has no unit count error" {$status == 0 && [figure $figures unit_count_errors] == 0} $output
+check "ideal loop keeps the quantizer error within one step" {$status == 0 && [figure $figures e2_max_lsb] <= 1.0001} $output
+check "ideal loop fits both integrators to the plan" {$status == 0 && [figure $figures integrator1_step_error_pct] < 0.01 && [figure $figures integrator2_step_error_pct] < 0.01} $output
+check "ideal loop settles" {$status == 0 && [figure $figures v2_settle_pct] < 0.01} $output
+set ends 0
+foreach record [lrange $ideal 2 129] {if {[lindex $record 2] in {0 3}} {incr ends}}
+check "fine end codes are counted" {$status == 0 && [figure $figures fine_end_clocks] == $ends} "expected $ends: $output"
 
-# Known error: three fives to one three is 4.5/16, 3.125 % above 0.25
-set path [file join $scratch offset.txt]
-write_codes $path [repeat_codes {5 5 5 3} 132]
-lassign [run_codes $path] status figures output
-check "offset codes give 3.125 %" {$status == 0 && abs([dict get $figures error_pct] - 3.125) < 1e-6} $output
-
-# Sign: a negative input read against a positive one is 50 % off, and matches itself
-set path [file join $scratch negative.txt]
-write_codes $path [repeat_codes {-3 -5} 132]
-lassign [run_codes $path] status figures output
-check "negative codes against a positive input" {$status == 0 && abs([dict get $figures error_pct] - 50.0) < 1e-6} $output
-lassign [run_codes $path -input -0.25] status figures output
-check "negative codes against a negative input" {$status == 0 && [dict get $figures error_pct] == 0.0} $output
-
-# Swapped edge: reading the pins a half clock early pairs them with the wrong sample
-set path [file join $scratch ramp.txt]
+# Known answer: a ramp across every threshold
+puts "running the ideal loop on a ramp"
 set ramp {}
-for {set clock 0} {$clock < 132} {incr clock} {lappend ramp [expr {$clock < 66 ? -15 : 15}]}
-write_codes $path $ramp
-lassign [run_codes $path -first 60 -clocks 12] status figures output
-check "a code step keeps its units in step" {$status == 0 && [dict get $figures unit_count_errors] == 0} $output
+for {set k 0} {$k < 52} {incr k} {lappend ramp [expr {-0.7 + 1.4 * $k / 51.0}]}
+set ramp_clocks [loop $ramp]
+set path [file join $scratch ramp.txt]
+write_codes $path $ramp_clocks
+lassign [run_codes $path -input none -clocks 48] status figures output
+check "ramp fits both integrators with the input as a regressor" {$status == 0 && [figure $figures integrator1_step_error_pct] < 0.01 && [figure $figures integrator2_step_error_pct] < 0.01} $output
+check "ramp prints no DC error" {$status == 0 && ![dict exists $figures error_pct]} $output
 
-# Unit count: one clock with an extra unit at VREFP is caught, and only that clock
-set path [file join $scratch units.txt]
-write_codes $path [repeat_codes {3 5} 132] [dict create 40 1]
+# Sign and scale: negative codes read against a positive input
+set path [file join $scratch negative.txt]
+write_codes $path [loop [repeat -0.25 132]]
 lassign [run_codes $path] status figures output
-check "one clock with a wrong unit count" {$status == 0 && [dict get $figures unit_count_errors] == 1} $output
+check "negative codes against a positive input are 50 % off" {$status == 0 && abs([figure $figures error_pct] - 50.0) < 1} $output
+lassign [run_codes $path -input -0.25] status figures output
+check "negative codes against a negative input" {$status == 0 && [figure $figures error_pct] < 1} $output
 
-# Peaks: the larger magnitude wins in either order of sign
-set path [file join $scratch peaks_a.txt]
-write_codes $path [repeat_codes {3 5} 132] {} {0.2 -0.3} {0.4 -0.1}
+# A first integrator with twice the step, and a second with twice the direct path
+set path [file join $scratch double_step.txt]
+write_codes $path [loop $ramp step1 2.0]
+lassign [run_codes $path -input none -clocks 48] status figures output
+check "a doubled first-integrator step reads 100 %" {$status == 0 && abs([figure $figures integrator1_step_error_pct] - 100.0) < 0.5} $output
+set path [file join $scratch double_direct.txt]
+write_codes $path [loop $ramp direct 2.0]
+lassign [run_codes $path -input none -clocks 48] status figures output
+check "a doubled direct path reads 100 %" {$status == 0 && abs([figure $figures integrator2_step_error_pct] - 100.0) < 0.5} $output
+set path [file join $scratch half_direct.txt]
+write_codes $path [loop $ramp direct 0.5]
+lassign [run_codes $path -input none -clocks 48] status figures output
+check "a halved direct path reads 50 %" {$status == 0 && abs([figure $figures integrator2_step_error_pct] - 50.0) < 0.5} $output
+
+# Incomplete settling shows as its own figure, not as a step error
+set path [file join $scratch settle.txt]
+write_codes $path [loop $ramp settle 0.05]
+lassign [run_codes $path -input none -clocks 48] status figures output
+check "V2 left 5 % short reads 5 % settling" {$status == 0 && abs([figure $figures v2_settle_pct] - 5.0) < 0.1} $output
+check "V2 left 5 % short keeps its step coefficients" {$status == 0 && [figure $figures integrator2_step_error_pct] < 0.5} $output
+
+# A quantizer that sees V2 0.1 V high at one clock is 4 steps off, give or take one
+set kicked [loop [repeat 0.25 132] kick {60 0.1}]
+set path [file join $scratch kick.txt]
+write_codes $path $kicked
 lassign [run_codes $path] status figures output
-check "peaks, negative larger for V1" {$status == 0 && abs([dict get $figures v1_peak_v] - 0.3) < 1e-9 && abs([dict get $figures v2_peak_v] - 0.4) < 1e-9} $output
-set path [file join $scratch peaks_b.txt]
-write_codes $path [repeat_codes {3 5} 132] {} {-0.2 0.3} {-0.4 0.1}
+set expected [expr {16 * abs([lindex $kicked 60 3] / 16.0 - [lindex $kicked 59 5] / ($reference / 2))}]
+check "a quantizer that sees V2 0.1 V high reads its error" {$status == 0 && $expected >= 3 && abs([figure $figures e2_max_lsb] - $expected) < 1e-3} "expected $expected: $output"
+
+# Pins: a bubble in the coarse code, and a reversed coarse bus
+set path [file join $scratch bubble.txt]
+write_codes $path $ideal pins [dict create 40 {1 1 0 1 0 0 1 0 0}]
 lassign [run_codes $path] status figures output
-check "peaks, positive larger for V1" {$status == 0 && abs([dict get $figures v1_peak_v] - 0.3) < 1e-9 && abs([dict get $figures v2_peak_v] - 0.4) < 1e-9} $output
+check "a bubble in the coarse code is one error" {$status == 0 && [figure $figures unit_count_errors] == 1} $output
+set reversed [dict create]
+set inside 0
+for {set clock 0} {$clock < 132} {incr clock} {
+    lassign [lindex $ideal $clock] u coarse fine
+    set bits {}
+    for {set k 5} {$k >= 0} {incr k -1} {lappend bits [expr {$k < $coarse}]}
+    for {set k 0} {$k < 3} {incr k} {lappend bits [expr {$k < $fine}]}
+    dict set reversed $clock $bits
+    if {$clock >= 2 && $clock <= 129 && $coarse > 0 && $coarse < 6} {incr inside}
+}
+write_codes $path $ideal pins $reversed
+lassign [run_codes $path] status figures output
+check "a reversed coarse bus fails every clock inside the range" {$status == 0 && [figure $figures unit_count_errors] == $inside} "expected $inside: $output"
+
+# Units read in P1 would show the input: the script reads them at the end of P2
+set path [file join $scratch high_input.txt]
+write_codes $path [loop [repeat 0.6 132]]
+lassign [run_codes $path -input 0.6] status figures output
+check "units that carry the input in P1 give no count error" {$status == 0 && [figure $figures unit_count_errors] == 0} $output
 
 # Bad input must fail: missing file, garbled number, missing column, short run
 lassign [run_codes [file join $scratch absent.txt]] status figures output
@@ -122,11 +243,18 @@ lassign [run_codes [file join $root tests cases codes_garbled.txt]] status figur
 check "garbled file fails" {$status != 0 && ![dict exists $figures error_pct]} $output
 lassign [run_codes [file join $root tests cases codes_no_fine2.txt]] status figures output
 check "missing column fails" {$status != 0 && ![dict exists $figures error_pct]} $output
+set path [file join $scratch no_p2e.txt]
+set columns {coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 v1 v2 u p1e}
+for {set unit 0} {$unit < 15} {incr unit} {lappend columns unit$unit}
+write_codes $path $ideal columns $columns
+lassign [run_codes $path] status figures output
+check "a table without P2E fails" {$status != 0 && ![dict exists $figures error_pct]} $output
 set path [file join $scratch short.txt]
-write_codes $path [repeat_codes {3 5} 40]
+write_codes $path [lrange $ideal 0 39]
 lassign [run_codes $path] status figures output
 check "run shorter than 128 clocks fails" {$status != 0 && ![dict exists $figures error_pct]} $output
 
 file delete -force $scratch
 puts "$passed passed, $failed failed"
+if {$failed} {puts "missed: [join $misses {; }]"}
 exit [expr {$failed > 0}]

@@ -1,0 +1,234 @@
+* Loop gain, margins and saturation of an integrator OTA, shared by the
+* integrator loop benches. The deck sets dut (the integrator instance) and
+* swing (the differential output swing to check) before this is included.
+
+.control
+set num_threads=1
+set dm_worst = 1000
+set cm_worst = 1000
+set sat_worst = 1000
+set gain_worst = 1000
+set fc_worst = 1e12
+set cmerr_worst = 0
+set done = 0
+set expected = 0
+
+foreach ph 1 2
+  foreach shift 0 -0.1 0.1
+    foreach target 0 $swing -$swing
+      let count = $expected + 1
+      set expected = "$&count"
+      alterparam phase = $ph
+      alterparam dcm = $shift
+      alterparam vt = $target
+      alterparam dcfix = 0
+      reset
+      op
+      * Split each held value into a coarse and a fine part, because a value
+      * passed to alterparam keeps six digits, and a 10 V offset across 1 TOhm
+      * needs ten.
+      foreach node $held
+        let held = v(H{$node})
+        let coarse = floor(held*1e3)/1e3
+        let fine = held - coarse
+        alterparam f{$node}h = $&coarse
+        alterparam f{$node}l = $&fine
+      end
+      alterparam dcfix = 1
+      reset
+      op
+      let vout = v(OUTP) - v(OUTN)
+      let vocm = (v(OUTP) + v(OUTN))/2
+      let vicm = (v({$dut}.sump) + v({$dut}.sumn))/2
+      let cmerr = 1000*abs(vocm - v(VCM))
+
+      * least Vds - Vdsat over the amplifier and its bias devices
+      let satmin = 1
+      set weakest = none
+      foreach dev xmsb xmcb xmsv xmcv xmsp xmcr xmsnp xmsnn xmcp xmcn
+        let margin = @m.{$dut}.xota.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.{$dut}.xota.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+        if margin < satmin
+          let satmin = margin
+          set weakest = $dev
+        end
+      end
+      foreach dev xmpc xmlr xmt xmlp xmln
+        let margin = abs(@m.{$dut}.xota.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$dut}.xota.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+        if margin < satmin
+          let satmin = margin
+          set weakest = $dev
+        end
+      end
+      foreach dev xmqr xmq2 xmip xmin xmqp xmqn
+        let margin = abs(@m.{$dut}.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$dut}.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+        if margin < satmin
+          let satmin = margin
+          set weakest = $dev
+        end
+      end
+      echo "P$ph, input common mode $&vicm V (shift $shift), output $&vout V: least margin $&satmin V ($weakest), output common mode error $&cmerr mV"
+
+      * Count the point only if the output reached its target.
+      if abs(vout - ($target)) < 0.01
+        let count = $done + 1
+        set done = "$&count"
+      else
+        echo "  output missed its target of $target V"
+      end
+      let worst = $sat_worst
+      if satmin < worst
+        set sat_worst = "$&satmin"
+      end
+
+      if ($shift = 0) & ($target = 0)
+        let worst = $cmerr_worst
+        if cmerr > worst
+          set cmerr_worst = "$&cmerr"
+        end
+
+        * differential loop, equal and opposite injection
+        let count = $expected + 2
+        set expected = "$&count"
+        alter vprp acmag = 1
+        alter vprn acmag = 1
+        alter vprn acphase = 180
+        alter iprp acmag = 0
+        alter iprn acmag = 0
+        ac dec 20 1e4 1e10
+        let va = (v(OUTP) - v(OUTN))/2
+        let ia = (i(vprp) - i(vprn))/2
+        set plota = $curplot
+        alter vprp acmag = 0
+        alter vprn acmag = 0
+        alter iprp acmag = 1
+        alter iprn acmag = 1
+        alter iprn acphase = 180
+        ac dec 20 1e4 1e10
+        let vb = (v(OUTP) - v(OUTN))/2
+        let ib = (i(vprp) - i(vprn))/2
+        let loop = -1/(1 - 1/(2*({$plota}.ia*vb - {$plota}.va*ib) + {$plota}.va + ib))
+        let gain = db(loop)
+        let phi = 180*cph(loop)/pi
+        let phi = phi - 360*floor(phi[0]/360 + 0.5)
+        let crossings = 0
+        let k = 0
+        let kc = -1
+        while k < length(gain) - 1
+          if (gain[k] >= 0) & (gain[k+1] < 0)
+            let crossings = crossings + 1
+            let kc = k
+          end
+          if (gain[k] < 0) & (gain[k+1] >= 0)
+            let crossings = crossings + 1
+          end
+          let k = k + 1
+        end
+        let g0 = gain[0]
+        let pm = -1
+        let fc = 0
+        if (crossings = 1) & (kc >= 0) & (g0 > 20)
+          let pm = 180 + phi[kc] + (phi[kc+1] - phi[kc])*gain[kc]/(gain[kc] - gain[kc+1])
+          let fc = real(frequency[kc])
+          if (pm < 0) | (pm > 180)
+            let pm = -1
+          else
+            let count = $done + 1
+            set done = "$&count"
+          end
+        end
+        echo "  differential margin $&pm degrees at $&fc Hz, $&crossings crossings, loop gain $&g0 dB at 10 kHz"
+        let worst = $dm_worst
+        if pm < worst
+          set dm_worst = "$&pm"
+        end
+        let worst = $gain_worst
+        if g0 < worst
+          set gain_worst = "$&g0"
+        end
+        let worst = $fc_worst
+        if fc < worst
+          set fc_worst = "$&fc"
+        end
+
+        * common-mode loop, equal injection
+        alter iprp acmag = 0
+        alter iprn acmag = 0
+        alter iprn acphase = 0
+        alter vprp acmag = 1
+        alter vprn acmag = 1
+        alter vprn acphase = 0
+        ac dec 20 1e4 1e10
+        let va = (v(OUTP) + v(OUTN))/2
+        let ia = (i(vprp) + i(vprn))/2
+        set plota = $curplot
+        alter vprp acmag = 0
+        alter vprn acmag = 0
+        alter iprp acmag = 1
+        alter iprn acmag = 1
+        ac dec 20 1e4 1e10
+        let vb = (v(OUTP) + v(OUTN))/2
+        let ib = (i(vprp) + i(vprn))/2
+        let loop = -1/(1 - 1/(2*({$plota}.ia*vb - {$plota}.va*ib) + {$plota}.va + ib))
+        let gain = db(loop)
+        let phi = 180*cph(loop)/pi
+        let phi = phi - 360*floor(phi[0]/360 + 0.5)
+        let crossings = 0
+        let k = 0
+        let kc = -1
+        while k < length(gain) - 1
+          if (gain[k] >= 0) & (gain[k+1] < 0)
+            let crossings = crossings + 1
+            let kc = k
+          end
+          if (gain[k] < 0) & (gain[k+1] >= 0)
+            let crossings = crossings + 1
+          end
+          let k = k + 1
+        end
+        let g0 = gain[0]
+        let pm = -1
+        if (crossings = 1) & (kc >= 0) & (g0 > 20)
+          let pm = 180 + phi[kc] + (phi[kc+1] - phi[kc])*gain[kc]/(gain[kc] - gain[kc+1])
+          let fcc = real(frequency[kc])
+          if (pm < 0) | (pm > 180)
+            let pm = -1
+          else
+            let count = $done + 1
+            set done = "$&count"
+          end
+        end
+        echo "  common-mode margin $&pm degrees, $&crossings crossings, loop gain $&g0 dB at 10 kHz"
+        let worst = $cm_worst
+        if pm < worst
+          set cm_worst = "$&pm"
+        end
+        alter iprp acmag = 0
+        alter iprn acmag = 0
+      end
+    end
+  end
+end
+
+* Report failing figures unless every operating point and loop came through.
+let dm_pm = $dm_worst
+let cm_pm = $cm_worst
+let sat_mv = 1000*$sat_worst
+let gain_10k_db = $gain_worst
+let crossover_mhz = $fc_worst/1e6
+let cm_error_mv = $cmerr_worst
+if $done < $expected
+  echo "only $done of $expected analyses completed"
+  let dm_pm = -1
+  let cm_pm = -1
+  let sat_mv = -1000
+  let gain_10k_db = -1
+  let crossover_mhz = 0
+  let cm_error_mv = 1000
+end
+echo "dm_pm_deg = $&dm_pm"
+echo "cm_pm_deg = $&cm_pm"
+echo "sat_margin_mv = $&sat_mv"
+echo "gain_10k_db = $&gain_10k_db"
+echo "crossover_mhz = $&crossover_mhz"
+echo "cm_error_mv = $&cm_error_mv"
+.endc
