@@ -39,9 +39,17 @@ rsh VDD SELH 100
 rsl VSS SELL 100
 
 * first integrator, probes between its outputs and its feedback nets
+xdrv P2 P2B SELH SELL SELH SELL SELH SELL SELH SELL SELH SELL SELH SELL SELH SELL SELH
++ PHB0 PHB1 PHB2 PHB3 PHB4 PHB5 PHB6 PHB7 PHB8 PHB9 PHB10 PHB11 PHB12 PHB13 PHB14
++ PL0 PL1 PL2 PL3 PL4 PL5 PL6 PL7 PL8 PL9 PL10 PL11 PL12 PL13 PL14
++ NL0 NL1 NL2 NL3 NL4 NL5 NL6 NL7 NL8 NL9 NL10 NL11 NL12 NL13 NL14
++ NHB0 NHB1 NHB2 NHB3 NHB4 NHB5 NHB6 NHB7 NHB8 NHB9 NHB10 NHB11 NHB12 NHB13 NHB14 VDD VSS unit_drivers
 xi1 INP INN OUTP OUTN FBP FBN VREFP VREFN VCM VCMI IB_INT1 LOWPOWER
 + P1 P1B P1E P1EB P2 P2B P2E P2EB CLR CLRB
-+ SELH SELL SELH SELL SELH SELL SELH SELL SELH SELL SELH SELL SELH SELL SELH VDD VSS integrator1
++ PHB0 PHB1 PHB2 PHB3 PHB4 PHB5 PHB6 PHB7 PHB8 PHB9 PHB10 PHB11 PHB12 PHB13 PHB14
++ PL0 PL1 PL2 PL3 PL4 PL5 PL6 PL7 PL8 PL9 PL10 PL11 PL12 PL13 PL14
++ NL0 NL1 NL2 NL3 NL4 NL5 NL6 NL7 NL8 NL9 NL10 NL11 NL12 NL13 NL14
++ NHB0 NHB1 NHB2 NHB3 NHB4 NHB5 NHB6 NHB7 NHB8 NHB9 NHB10 NHB11 NHB12 NHB13 NHB14 VDD VSS integrator1
 vprp OUTP FBP dc 0 ac 0
 iprp 0 OUTP dc 0 ac 0
 vprn OUTN FBN dc 0 ac 0

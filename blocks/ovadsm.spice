@@ -1,6 +1,7 @@
 * ovadsm channel
 
 .include integrator1.spice
+.include unit_drivers.spice
 .include integrator2.spice
 .include coarse_flash.spice
 .include fine_flash.spice
@@ -28,10 +29,20 @@ xladder VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VSS refer
 xclr_inv RESET_N VSS VSS VDD VDD CLR sky130_fd_sc_hd__inv_2
 xclr_buf CLR VSS VSS VDD VDD CLRB sky130_fd_sc_hd__inv_2
 
-* first integrator, fixed unit map: pairs from the registered coarse code, three fine units
+* unit drivers, fixed unit map: pairs from the registered coarse code, three fine units
+xdrv P2 P2B DR0 DR0 DR1 DR1 DR2 DR2 DR3 DR3 DR4 DR4 DR5 DR5 F0 F1 F2
++ PHB0 PHB1 PHB2 PHB3 PHB4 PHB5 PHB6 PHB7 PHB8 PHB9 PHB10 PHB11 PHB12 PHB13 PHB14
++ PL0 PL1 PL2 PL3 PL4 PL5 PL6 PL7 PL8 PL9 PL10 PL11 PL12 PL13 PL14
++ NL0 NL1 NL2 NL3 NL4 NL5 NL6 NL7 NL8 NL9 NL10 NL11 NL12 NL13 NL14
++ NHB0 NHB1 NHB2 NHB3 NHB4 NHB5 NHB6 NHB7 NHB8 NHB9 NHB10 NHB11 NHB12 NHB13 NHB14 VDD VSS unit_drivers
+
+* first integrator
 xint1 INP INN V1P V1N V1P V1N VREFP VREFN VCM VCMI IB_INT1 LOWPOWER
 + P1 P1B P1E P1EB P2 P2B P2E P2EB CLR CLRB
-+ DR0 DR0 DR1 DR1 DR2 DR2 DR3 DR3 DR4 DR4 DR5 DR5 F0 F1 F2 VDD VSS integrator1
++ PHB0 PHB1 PHB2 PHB3 PHB4 PHB5 PHB6 PHB7 PHB8 PHB9 PHB10 PHB11 PHB12 PHB13 PHB14
++ PL0 PL1 PL2 PL3 PL4 PL5 PL6 PL7 PL8 PL9 PL10 PL11 PL12 PL13 PL14
++ NL0 NL1 NL2 NL3 NL4 NL5 NL6 NL7 NL8 NL9 NL10 NL11 NL12 NL13 NL14
++ NHB0 NHB1 NHB2 NHB3 NHB4 NHB5 NHB6 NHB7 NHB8 NHB9 NHB10 NHB11 NHB12 NHB13 NHB14 VDD VSS integrator1
 
 * second integrator, output is the feed-forward sum V2 = W/2
 xint2 V1P V1N INP INN V2P V2N V2P V2N VCM VCMI IB_INT2 LOWPOWER
