@@ -44,7 +44,7 @@ xdrv P2 P2B SELH SELL SELH SELL SELH SELL SELH SELL SELH SELL SELH SELL SELH SEL
 + PL0 PL1 PL2 PL3 PL4 PL5 PL6 PL7 PL8 PL9 PL10 PL11 PL12 PL13 PL14
 + NL0 NL1 NL2 NL3 NL4 NL5 NL6 NL7 NL8 NL9 NL10 NL11 NL12 NL13 NL14
 + NHB0 NHB1 NHB2 NHB3 NHB4 NHB5 NHB6 NHB7 NHB8 NHB9 NHB10 NHB11 NHB12 NHB13 NHB14 VDD VSS unit_drivers
-xi1 INP INN OUTP OUTN FBP FBN VREFP VREFN VCM VCMI IB_INT1 LOWPOWER
+xi1 INP INN OUTP OUTN FBP FBN S1P S1N C1 B1 VREFP VREFN VCM VCMI IB_INT1 LOWPOWER
 + P1 P1B P1E P1EB P2 P2B P2E P2EB CLR CLRB
 + PHB0 PHB1 PHB2 PHB3 PHB4 PHB5 PHB6 PHB7 PHB8 PHB9 PHB10 PHB11 PHB12 PHB13 PHB14
 + PL0 PL1 PL2 PL3 PL4 PL5 PL6 PL7 PL8 PL9 PL10 PL11 PL12 PL13 PL14
@@ -66,23 +66,24 @@ xi2 OUTP OUTN INP INN V2P V2N V2P V2N VCM VCMI IB_INT2 LOWPOWER
 .param dcfix=0 dcm=0 vt=0
 .param faph=0.35 fanh=0.35 fach=0.6 fbph=0.35 fbnh=0.35 fbch=0.6
 .param fapl=0 fanl=0 facl=0 fbpl=0 fbnl=0 fbcl=0 fbdh=0.6 fbdl=0
-bhap HAP 0 v = dcfix ? faph + fapl : v(xi1.sump) + 1e6*(v(VCMI) + dcm - (v(xi1.sump) + v(xi1.sumn))/2) + 1e6*(v(OUTP) - v(OUTN) - vt)
-bhan HAN 0 v = dcfix ? fanh + fanl : v(xi1.sumn) + 1e6*(v(VCMI) + dcm - (v(xi1.sump) + v(xi1.sumn))/2) - 1e6*(v(OUTP) - v(OUTN) - vt)
-bhac HAC 0 v = dcfix ? fach + facl : v(xi1.xota.cmc) + 1e4*((v(OUTP) + v(OUTN))/2 - v(VCM) - v(xi1.xota.cmc) + v(xi1.xota.vbp))
+bhap HAP 0 v = dcfix ? faph + fapl : v(S1P) + 1e6*(v(VCMI) + dcm - (v(S1P) + v(S1N))/2) + 1e6*(v(OUTP) - v(OUTN) - vt)
+bhan HAN 0 v = dcfix ? fanh + fanl : v(S1N) + 1e6*(v(VCMI) + dcm - (v(S1P) + v(S1N))/2) - 1e6*(v(OUTP) - v(OUTN) - vt)
+bhac HAC 0 v = dcfix ? fach + facl : v(C1) + 1e4*((v(OUTP) + v(OUTN))/2 - v(VCM) - v(C1) + v(B1))
 bhbp HBP 0 v = dcfix ? fbph + fbpl : v(xi2.sump) + 1e3*(v(VCMI) - (v(xi2.sump) + v(xi2.sumn))/2) + 1e3*(v(V2P) - v(V2N))
 bhbn HBN 0 v = dcfix ? fbnh + fbnl : v(xi2.sumn) + 1e3*(v(VCMI) - (v(xi2.sump) + v(xi2.sumn))/2) - 1e3*(v(V2P) - v(V2N))
-bhbc HBC 0 v = dcfix ? fbch + fbcl : v(xi2.xota.cmc) + 1e4*((v(V2P) + v(V2N))/2 - v(VCM) - v(xi2.xota.cmc) + v(xi2.xota.vbp))
-bhbd HBD 0 v = dcfix ? fbdh + fbdl : v(xi2.xotb.cmc) + 1e4*((v(V2P) + v(V2N))/2 - v(VCM) - v(xi2.xotb.cmc) + v(xi2.xotb.vbp))
-rhap HAP xi1.sump 1e12
-rhan HAN xi1.sumn 1e12
-rhac HAC xi1.xota.cmc 1e12
+bhbc HBC 0 v = dcfix ? fbch + fbcl : v(xi2.cmca) + 1e4*((v(V2P) + v(V2N))/2 - v(VCM) - v(xi2.cmca) + v(xi2.vbpa))
+bhbd HBD 0 v = dcfix ? fbdh + fbdl : v(xi2.cmcb) + 1e4*((v(V2P) + v(V2N))/2 - v(VCM) - v(xi2.cmcb) + v(xi2.vbpb))
+rhap HAP S1P 1e12
+rhan HAN S1N 1e12
+rhac HAC C1 1e12
 rhbp HBP xi2.sump 1e12
 rhbn HBN xi2.sumn 1e12
-rhbc HBC xi2.xota.cmc 1e12
-rhbd HBD xi2.xotb.cmc 1e12
+rhbc HBC xi2.cmca 1e12
+rhbd HBD xi2.cmcb 1e12
 
 .control
-set dut = xi1
+set sump = S1P
+set sumn = S1N
 set swing = 0.25
 set held = ( ap an ac bp bn bc bd )
 .endc

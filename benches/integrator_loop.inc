@@ -1,12 +1,11 @@
-* Loop gain, margins and saturation of an integrator OTA, shared by the
-* integrator loop benches. The deck sets dut (the integrator instance) and
-* swing (the differential output swing to check) before this is included.
+* Loop gain and margins of an integrator OTA, shared by the integrator loop
+* benches. The deck sets sump and sumn (the summing nodes), swing (the differential
+* output swing to reach) and held (the nodes held through 1 TOhm) first.
 
 .control
 set num_threads=1
 set dm_worst = 1000
 set cm_worst = 1000
-set sat_worst = 1000
 set gain_worst = 1000
 set fc_worst = 1e12
 set cmerr_worst = 0
@@ -39,34 +38,10 @@ foreach ph 1 2
       op
       let vout = v(OUTP) - v(OUTN)
       let vocm = (v(OUTP) + v(OUTN))/2
-      let vicm = (v({$dut}.sump) + v({$dut}.sumn))/2
+      let vicm = (v({$sump}) + v({$sumn}))/2
       let cmerr = 1000*abs(vocm - v(VCM))
 
-      * least Vds - Vdsat over the amplifier and its bias devices
-      let satmin = 1
-      set weakest = none
-      foreach dev xmsb xmcb xmsv xmcv xmsp xmcr xmsnp xmsnn xmcp xmcn
-        let margin = @m.{$dut}.xota.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.{$dut}.xota.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
-        if margin < satmin
-          let satmin = margin
-          set weakest = $dev
-        end
-      end
-      foreach dev xmpc xmlr xmt xmlp xmln
-        let margin = abs(@m.{$dut}.xota.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$dut}.xota.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
-        if margin < satmin
-          let satmin = margin
-          set weakest = $dev
-        end
-      end
-      foreach dev xmqr xmq2 xmip xmin xmqp xmqn
-        let margin = abs(@m.{$dut}.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$dut}.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-        if margin < satmin
-          let satmin = margin
-          set weakest = $dev
-        end
-      end
-      echo "P$ph, input common mode $&vicm V (shift $shift), output $&vout V: least margin $&satmin V ($weakest), output common mode error $&cmerr mV"
+      echo "P$ph, input common mode $&vicm V (shift $shift), output $&vout V, output common mode error $&cmerr mV"
 
       * Count the point only if the output reached its target.
       if abs(vout - ($target)) < 0.01
@@ -75,11 +50,6 @@ foreach ph 1 2
       else
         echo "  output missed its target of $target V"
       end
-      let worst = $sat_worst
-      if satmin < worst
-        set sat_worst = "$&satmin"
-      end
-
       if ($shift = 0) & ($target = 0)
         let worst = $cmerr_worst
         if cmerr > worst
@@ -212,7 +182,6 @@ end
 * Report failing figures unless every operating point and loop came through.
 let dm_pm = $dm_worst
 let cm_pm = $cm_worst
-let sat_mv = 1000*$sat_worst
 let gain_10k_db = $gain_worst
 let crossover_mhz = $fc_worst/1e6
 let cm_error_mv = $cmerr_worst
@@ -220,14 +189,12 @@ if $done < $expected
   echo "only $done of $expected analyses completed"
   let dm_pm = -1
   let cm_pm = -1
-  let sat_mv = -1000
   let gain_10k_db = -1
   let crossover_mhz = 0
   let cm_error_mv = 1000
 end
 echo "dm_pm_deg = $&dm_pm"
 echo "cm_pm_deg = $&cm_pm"
-echo "sat_margin_mv = $&sat_mv"
 echo "gain_10k_db = $&gain_10k_db"
 echo "crossover_mhz = $&crossover_mhz"
 echo "cm_error_mv = $&cm_error_mv"

@@ -1,7 +1,7 @@
 * first integrator
 
 
-.subckt integrator1 INP INN OUTP OUTN FBP FBN VREFP VREFN VCM VCMI IBIAS LOWPOWER
+.subckt integrator1 INP INN OUTP OUTN FBP FBN SUMP SUMN CMC VBP VREFP VREFN VCM VCMI IBIAS LOWPOWER
 + P1 P1B P1E P1EB P2 P2B P2E P2EB CLR CLRB
 + PHB0 PHB1 PHB2 PHB3 PHB4 PHB5 PHB6 PHB7 PHB8 PHB9 PHB10 PHB11 PHB12 PHB13 PHB14
 + PL0 PL1 PL2 PL3 PL4 PL5 PL6 PL7 PL8 PL9 PL10 PL11 PL12 PL13 PL14
@@ -9,7 +9,9 @@
 + NHB0 NHB1 NHB2 NHB3 NHB4 NHB5 NHB6 NHB7 NHB8 NHB9 NHB10 NHB11 NHB12 NHB13 NHB14 VDD VSS
 
 * amplifier, summing nodes SUMP (feedback to FBP) and SUMN
-xota SUMN SUMP OUTP OUTN FBP FBN VCM IBIAS LOWPOWER P1 P1B P2 P2B VDD VSS ota_folded_cascode
+* The summing nodes, the CMFB control node and its reference VBP are pins too,
+* so that a loop bench can hold them at their balance in the extracted netlist.
+xota SUMN SUMP OUTP OUTN FBP FBN VCM IBIAS LOWPOWER CMC VBP P1 P1B P2 P2B VDD VSS ota_folded_cascode
 
 * integrating capacitors, 8 units a side
 XCIP0 SUMP FBP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1 $ 50 fF unit, own instance so it mismatches

@@ -37,7 +37,7 @@ xdrv P2 P2B DR0 DR0 DR1 DR1 DR2 DR2 DR3 DR3 DR4 DR4 DR5 DR5 F0 F1 F2
 + NHB0 NHB1 NHB2 NHB3 NHB4 NHB5 NHB6 NHB7 NHB8 NHB9 NHB10 NHB11 NHB12 NHB13 NHB14 VDD VSS unit_drivers
 
 * first integrator
-xint1 INP INN V1P V1N V1P V1N VREFP VREFN VCM VCMI IB_INT1 LOWPOWER
+xint1 INP INN V1P V1N V1P V1N SUM1P SUM1N CMC1 VBP1 VREFP VREFN VCM VCMI IB_INT1 LOWPOWER
 + P1 P1B P1E P1EB P2 P2B P2E P2EB CLR CLRB
 + PHB0 PHB1 PHB2 PHB3 PHB4 PHB5 PHB6 PHB7 PHB8 PHB9 PHB10 PHB11 PHB12 PHB13 PHB14
 + PL0 PL1 PL2 PL3 PL4 PL5 PL6 PL7 PL8 PL9 PL10 PL11 PL12 PL13 PL14

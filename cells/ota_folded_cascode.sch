@@ -13,12 +13,14 @@ C {devices/iopin.sym} 2250 -300 0 1 {name=p6 lab=SENN}
 C {devices/iopin.sym} 3100 -340 0 0 {name=p7 lab=VCM}
 C {devices/iopin.sym} -1450 0 0 0 {name=p8 lab=IBIAS}
 C {devices/iopin.sym} -320 -30 0 0 {name=p9 lab=LOWPOWER}
-C {devices/iopin.sym} 3100 240 0 0 {name=p10 lab=P1}
-C {devices/iopin.sym} 3100 280 0 0 {name=p11 lab=P1B}
-C {devices/iopin.sym} 3100 320 0 0 {name=p12 lab=P2}
-C {devices/iopin.sym} 3100 360 0 0 {name=p13 lab=P2B}
-C {devices/iopin.sym} -1450 -600 0 0 {name=p14 lab=VDD}
-C {devices/iopin.sym} -1450 400 0 0 {name=p15 lab=VSS}
+C {devices/iopin.sym} 1500 200 0 1 {name=p10 lab=CMC}
+C {devices/iopin.sym} 2000 200 0 1 {name=p11 lab=VBP}
+C {devices/iopin.sym} 3100 240 0 0 {name=p12 lab=P1}
+C {devices/iopin.sym} 3100 280 0 0 {name=p13 lab=P1B}
+C {devices/iopin.sym} 3100 320 0 0 {name=p14 lab=P2}
+C {devices/iopin.sym} 3100 360 0 0 {name=p15 lab=P2B}
+C {devices/iopin.sym} -1450 -600 0 0 {name=p16 lab=VDD}
+C {devices/iopin.sym} -1450 400 0 0 {name=p17 lab=VSS}
 T {Folded-cascode OTA with switched-capacitor common-mode feedback} -1450 -720 0 0 0.4 0.4 {}
 T {IBIAS is the unit current Iu (10 uA at tt, quartered by LOWPOWER). Every mirror copies it at one current density per device type.} -1450 -670 0 0 0.25 0.25 {}
 N -1450 -600 2900 -600 {lab=VDD}
@@ -270,6 +272,7 @@ T {28 fF, light on the output} 1380 -40 0 0 0.2 0.2 {}
 N 1500 -30 1500 140 {lab=CMC}
 N 1500 140 1760 140 {lab=CMC}
 C {devices/lab_pin.sym} 1500 140 0 0 {name=l51 lab=CMC}
+N 1500 140 1500 200 {lab=CMC}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 -230 0 0 {name=MW2N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1640 -300 1640 -260 {lab=SENP}
 N 1640 -200 1640 -160 {lab=RTP}
@@ -337,6 +340,7 @@ N 2120 70 2090 70 {lab=VDD}
 C {devices/lab_pin.sym} 2090 70 0 0 {name=l67 lab=VDD}
 N 2000 140 2120 140 {lab=VBP}
 C {devices/lab_pin.sym} 2000 140 0 0 {name=l68 lab=VBP}
+N 2000 140 2000 200 {lab=VBP}
 
 N 2250 -300 2560 -300 {lab=SENN}
 N 2300 -300 2300 -90 {lab=SENN}
