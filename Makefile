@@ -6,7 +6,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/ovadsm.toml
 CORNER ?= tt
 
-.PHONY: all netlists converter test signoff clean
+.PHONY: all netlists converter converter-ramp clear-release test signoff clean
 .NOTPARALLEL:
 
 all: netlists
@@ -28,6 +28,14 @@ bench-%: netlists
 converter: netlists
 	signoff sim $(CONFIG) converter --corner tt
 
+# Run the channel on its ramp across every coarse threshold
+converter-ramp: netlists
+	signoff sim $(CONFIG) converter_ramp --corner $(CORNER)
+
+# Release the channel from a clear with a DC input at +0.75 and -0.75 of full scale
+clear-release: netlists
+	signoff sim $(CONFIG) converter_clear --corner $(CORNER) --at level=0.75,-0.75
+
 test:
 	tclsh tests/run.tcl
 
@@ -36,3 +44,6 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# Targets of single blocks: layout, mismatch runs and others
+-include mk/*.mk
