@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} -1270 300 0 1 {name=l3 lab=VSS}
 N -1300 330 -1300 400 {lab=VSS}
 T {unit sink, 1 um fingers like every nfet mirror} -1290 340 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} -1120 -240 0 0 {name=MPC W=12 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1120 -240 0 0 {name=MPC W=18 L=1 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N -1100 -600 -1100 -270 {lab=VDD}
 N -1140 -240 -1170 -240 {lab=VBP}
 C {devices/lab_pin.sym} -1170 -240 0 0 {name=l4 lab=VBP}
@@ -73,10 +73,10 @@ N -1100 150 -1100 230 {lab=XC2}
 N -1100 190 -900 190 {lab=XC2}
 N -900 190 -900 230 {lab=XC2}
 C {devices/lab_pin.sym} -900 190 0 1 {name=l106 lab=XC2}
-C {sky130_fd_pr/res_high_po.sym} -1100 260 0 0 {name=RC2 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1100 260 0 0 {name=RC2 W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
 N -1120 260 -1150 260 {lab=VSS}
 C {devices/lab_pin.sym} -1150 260 0 0 {name=l9 lab=VSS}
-T {3 RC1, in series for Iu/4} -1080 270 0 0 0.2 0.2 {}
+T {2 RC1, in series for Iu/4: three quarters of the fold, since the sinks need less at low current} -1080 270 0 0 0.2 0.2 {}
 N -1100 290 -1100 400 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -920 260 0 0 {name=SWC W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -940 260 -970 260 {lab=LPB}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} -870 260 0 1 {name=l11 lab=VSS}
 N -900 290 -900 400 {lab=VSS}
 T {shorts RC2 at full bias} -890 300 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} -720 -240 0 0 {name=MLR W=12 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -720 -240 0 0 {name=MLR W=18 L=1 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N -700 -600 -700 -270 {lab=VDD}
 N -700 -240 -670 -240 {lab=VDD}
 C {devices/lab_pin.sym} -670 -240 0 1 {name=l12 lab=VDD}
@@ -94,7 +94,7 @@ T {load replica, Vds = Iu * RP1 like the loads} -690 -280 0 0 0.2 0.2 {}
 N -700 -210 -700 -160 {lab=YL}
 N -700 -160 -700 -110 {lab=YL}
 C {devices/lab_pin.sym} -700 -160 0 1 {name=l107 lab=YL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -720 -80 0 0 {name=MQR W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -720 -80 0 0 {name=MQR W=16 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -740 -80 -760 -80 {lab=VCP}
 C {devices/lab_pin.sym} -760 -80 0 0 {name=l13 lab=VCP}
 N -700 -80 -670 -80 {lab=VDD}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} -670 300 0 1 {name=l19 lab=VSS}
 N -700 330 -700 400 {lab=VSS}
 
 N -450 -600 -450 -530 {lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} -450 -500 0 0 {name=RP1 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -450 -500 0 0 {name=RP1 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
 N -470 -500 -500 -500 {lab=VSS}
 C {devices/lab_pin.sym} -500 -500 0 0 {name=l20 lab=VSS}
 T {PTOP = VDD - Iu * RP1} -430 -540 0 0 0.2 0.2 {}
@@ -129,7 +129,7 @@ N -450 -470 -450 -410 {lab=YP2}
 N -450 -440 -330 -440 {lab=YP2}
 N -330 -440 -330 -410 {lab=YP2}
 C {devices/lab_pin.sym} -330 -440 0 1 {name=l108 lab=YP2}
-C {sky130_fd_pr/res_high_po.sym} -450 -380 0 0 {name=RP2 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -450 -380 0 0 {name=RP2 W=0.35 L=42 model=res_high_po spiceprefix=X mult=1}
 N -470 -380 -500 -380 {lab=VSS}
 C {devices/lab_pin.sym} -500 -380 0 0 {name=l21 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -350 -380 0 0 {name=SWP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -142,7 +142,7 @@ N -450 -350 -450 -250 {lab=YP}
 N -450 -300 -330 -300 {lab=YP}
 N -330 -300 -330 -350 {lab=YP}
 C {devices/lab_pin.sym} -330 -300 0 1 {name=l109 lab=YP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -470 -220 0 0 {name=MQ2 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -470 -220 0 0 {name=MQ2 W=16 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -450 -220 -420 -220 {lab=VDD}
 C {devices/lab_pin.sym} -420 -220 0 1 {name=l24 lab=VDD}
 T {cascode density} -410 -240 0 0 0.2 0.2 {}
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} -170 40 0 1 {name=l30 lab=VSS}
 N -200 70 -200 400 {lab=VSS}
 
 T {Core} 100 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=MT W=72 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=MT W=108 L=1 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 620 -600 620 -530 {lab=VDD}
 N 580 -500 540 -500 {lab=VBP}
 C {devices/lab_pin.sym} 540 -500 0 0 {name=l31 lab=VBP}
@@ -203,7 +203,7 @@ N 740 -320 740 220 {lab=FOLDP}
 N 740 220 900 220 {lab=FOLDP}
 C {devices/lab_pin.sym} 900 220 0 1 {name=l112 lab=FOLDP}
 
-C {sky130_fd_pr/pfet_01v8.sym} 280 -240 0 0 {name=MLN W=36 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 280 -240 0 0 {name=MLN W=54 L=1 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 300 -600 300 -270 {lab=VDD}
 N 260 -240 220 -240 {lab=CMC}
 C {devices/lab_pin.sym} 220 -240 0 0 {name=l35 lab=CMC}
@@ -213,7 +213,7 @@ T {3 Iu, density of MLR} 120 -280 0 0 0.2 0.2 {}
 N 300 -210 300 -160 {lab=PTOPN}
 N 300 -160 300 -110 {lab=PTOPN}
 C {devices/lab_pin.sym} 300 -160 0 1 {name=l101 lab=PTOPN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -80 0 0 {name=MQN W=24 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -80 0 0 {name=MQN W=48 L=0.5 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 260 -80 220 -80 {lab=VCP}
 C {devices/lab_pin.sym} 220 -80 0 0 {name=l37 lab=VCP}
 N 300 -80 330 -80 {lab=VDD}
@@ -235,7 +235,7 @@ C {devices/lab_pin.sym} 330 300 0 1 {name=l42 lab=VSS}
 N 300 330 300 400 {lab=VSS}
 T {6 Iu sink} 120 330 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 920 -240 0 1 {name=MLP W=36 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -240 0 1 {name=MLP W=54 L=1 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 900 -600 900 -270 {lab=VDD}
 N 940 -240 980 -240 {lab=CMC}
 C {devices/lab_pin.sym} 980 -240 0 1 {name=l43 lab=CMC}
@@ -244,7 +244,7 @@ C {devices/lab_pin.sym} 870 -240 0 0 {name=l44 lab=VDD}
 N 900 -210 900 -160 {lab=PTOPP}
 N 900 -160 900 -110 {lab=PTOPP}
 C {devices/lab_pin.sym} 900 -160 0 0 {name=l102 lab=PTOPP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -80 0 1 {name=MQP W=24 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -80 0 1 {name=MQP W=48 L=0.5 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 940 -80 980 -80 {lab=VCP}
 C {devices/lab_pin.sym} 980 -80 0 1 {name=l45 lab=VCP}
 N 900 -80 870 -80 {lab=VDD}
