@@ -150,3 +150,50 @@ Loop bench did not see the bias mode
    signoff reported that an early loop bench never used {lowpower}, because
    the expression was written with spaces inside the braces. The loop benches
    write {lowpower*vdd} without spaces.
+
+Folding nodes tracked the bias current too strongly
+   The rebuilt folded-cascode OTA sets its folding nodes at the unit current
+   times a resistor. With an ideal resistor the folds rose from 0.21 V at ss
+   and -40 C to 0.55 V at ff and 105 C, and the PMOS cascodes went 117 mV into
+   triode at +-0.4 V of output. With the kit's res_high_po, which is lower at
+   ff and higher at ss, the fold stays between 1.8 and 2.2 times the sinks'
+   Vdsat, because the constant-gm current scales with the same poly (scratch
+   operating-point sweep of the OTA at the four corners).
+
+Tail current 8 % high moved the output common mode
+   The branch that makes VBP sank its current through an uncascoded nfet at
+   0.65 V while the unit sink sat at the 0.33 V fold, so VBP carried 10.7 uA
+   instead of 10.2 uA and the tail 65.9 uA instead of 61.2 uA. The loads then
+   had to carry less, and the outputs settled 12 mV above VCM at tt. A cascode
+   in that branch brings the error to 2.4 mV.
+
+Loop bench lost its operating point at ff and 105 C
+   The 1 TOhm holding paths carry about 11 pA of switch leakage at 105 C, so
+   each holding source sits about 11 V above its node. alterparam passes six
+   digits, and the frozen operating point moved the output 19 mV off its
+   target. The held values are now split into a coarse and a fine part.
+
+Subcircuit multiplier stopped ngspice
+   A second integrator with its OTA instance at m=2 stopped ngspice with
+   "unknown subckt" on a delay cell in the same block, because signoff writes
+   the OTA cell once for each block that uses it and ngspice mishandles m on an
+   instance once a subcircuit has been redefined (reproduced in a 20-line
+   deck). The second integrator now has two OTA cells in parallel.
+
+Second integrator too slow for the new samplers
+   With one OTA cell and 350 fF more on each side of V2, as the flash's own
+   sampling capacitors add, V2 was 5.9 mV from its final value at the residue
+   sampling edge at ss and 105 C (`integrator2_settling` with the extra load,
+   scratch copy). Two OTA cells give 1.1 mV.
+
+OTA out of headroom at the crossings
+   The first crossing run left the PMOS cascode 0.4 mV into triode at ff,
+   105 C and 1.62 V with +-0.4 V of output, and the cascode of the VBP branch
+   28 mV short of its margin at ss and 105 C with low resistors, where VBP is
+   only 0.52 V. lvt loads raised VBP but put the load replica's cascode into
+   triode at ff (lvt Vsg is below the load drop plus a Vdsat), and without
+   that cascode the output common-mode error reached 20 mV. The loads stay
+   regular-Vth at a third of their density, the PMOS cascodes are twice as
+   wide, and in quarter bias the folds drop to three quarters, which keeps
+   every device 69 mV or more from triode at the four corners and the four
+   crossings (`make crossings` for ota_saturation).
