@@ -24,8 +24,6 @@ vrst rst_s 0 pwl(0 0 {2.25 * period} 0 {2.25 * period + 200p} {vdd})
 rrst rst_s reset_n 50
 vlp lowpower 0 {lowpower * vdd}
 
-* the CMFB control nodes are held only by capacitors, so start them near their balance
-.ic v(xdut.cmc1)=0.6 v(xdut.xint2.cmca)=0.6 v(xdut.xint2.cmcb)=0.6
 
 xdut inp inn vrefp vrefn vcm clk lowpower reset_n
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 vdd 0 ovadsm

@@ -72,20 +72,18 @@ bhac HAC 0 v = dcfix ? fach + facl : v(C1) + 1e4*((v(OUTP) + v(OUTN))/2 - v(VCM)
 bhbp HBP 0 v = dcfix ? fbph + fbpl : v(xi2.sump) + 1e3*(v(VCMI) - (v(xi2.sump) + v(xi2.sumn))/2) + 1e3*(v(V2P) - v(V2N))
 bhbn HBN 0 v = dcfix ? fbnh + fbnl : v(xi2.sumn) + 1e3*(v(VCMI) - (v(xi2.sump) + v(xi2.sumn))/2) - 1e3*(v(V2P) - v(V2N))
 bhbc HBC 0 v = dcfix ? fbch + fbcl : v(xi2.cmca) + 1e4*((v(V2P) + v(V2N))/2 - v(VCM) - v(xi2.cmca) + v(xi2.vbpa))
-bhbd HBD 0 v = dcfix ? fbdh + fbdl : v(xi2.cmcb) + 1e4*((v(V2P) + v(V2N))/2 - v(VCM) - v(xi2.cmcb) + v(xi2.vbpb))
 rhap HAP S1P 1e12
 rhan HAN S1N 1e12
 rhac HAC C1 1e12
 rhbp HBP xi2.sump 1e12
 rhbn HBN xi2.sumn 1e12
 rhbc HBC xi2.cmca 1e12
-rhbd HBD xi2.cmcb 1e12
 
 .control
 set sump = S1P
 set sumn = S1N
 set swing = 0.25
-set held = ( ap an ac bp bn bc bd )
+set held = ( ap an ac bp bn bc )
 .endc
 .include $ROOT/benches/integrator_loop.inc
 

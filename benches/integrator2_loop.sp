@@ -65,11 +65,9 @@ xres OUTP OUTN RP RN RP RN D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5 T4 T8 T12 V
 bhap HAP 0 v = dcfix ? faph + fapl : v(xi2.sump) + 1e6*(v(VCMI) + dcm - (v(xi2.sump) + v(xi2.sumn))/2) + 1e6*(v(OUTP) - v(OUTN) - vt)
 bhan HAN 0 v = dcfix ? fanh + fanl : v(xi2.sumn) + 1e6*(v(VCMI) + dcm - (v(xi2.sump) + v(xi2.sumn))/2) - 1e6*(v(OUTP) - v(OUTN) - vt)
 bhac HAC 0 v = dcfix ? fach + facl : v(xi2.cmca) + 1e4*((v(OUTP) + v(OUTN))/2 - v(VCM) - v(xi2.cmca) + v(xi2.vbpa))
-bhad HAD 0 v = dcfix ? fadh + fadl : v(xi2.cmcb) + 1e4*((v(OUTP) + v(OUTN))/2 - v(VCM) - v(xi2.cmcb) + v(xi2.vbpb))
 rhap HAP xi2.sump 1e12
 rhan HAN xi2.sumn 1e12
 rhac HAC xi2.cmca 1e12
-rhad HAD xi2.cmcb 1e12
 rhrp VCMI xres.sump 1e12
 rhrn VCMI xres.sumn 1e12
 
@@ -77,7 +75,7 @@ rhrn VCMI xres.sumn 1e12
 set sump = xi2.sump
 set sumn = xi2.sumn
 set swing = 0.4
-set held = ( ap an ac ad )
+set held = ( ap an ac )
 .endc
 .include $ROOT/benches/integrator_loop.inc
 

@@ -26,7 +26,7 @@ bin INN 0 v = v(VCMI) + shift + 1e3*(v(OUTP) - v(OUTN) - vt)
 bcm CMC 0 v = v(VBP) + (v(OUTP) + v(OUTN))/2 - v(VCM)
 
 * the integrator OTA cell, with its outputs loaded by the second integrator's C3
-xota INP INN OUTP OUTN OUTP OUTN VCM IB_INT1 LOWPOWER CMC VBP P1 P1B P2 P2B VDD VSS ota_folded_cascode
+xota INP INN OUTP OUTN OUTP OUTN VCM IB_INT1 LOWPOWER CMC VBP VSS VDD P1 P1B P2 P2B VDD VSS ota_folded_cascode
 cl1 OUTP VSS 100f
 cl2 OUTN VSS 100f
 

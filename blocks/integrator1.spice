@@ -11,7 +11,7 @@
 * amplifier, summing nodes SUMP (feedback to FBP) and SUMN
 * The summing nodes, the CMFB control node and its reference VBP are pins too,
 * so that a loop bench can hold them at their balance in the extracted netlist.
-xota SUMN SUMP OUTP OUTN FBP FBN VCM IBIAS LOWPOWER CMC VBP P1 P1B P2 P2B VDD VSS ota_folded_cascode
+xota SUMN SUMP OUTP OUTN FBP FBN VCM IBIAS LOWPOWER CMC VBP CLR CLRB P1 P1B P2 P2B VDD VSS ota_folded_cascode
 
 * integrating capacitors, 8 units a side
 XCIP0 SUMP FBP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1 $ 50 fF unit, own instance so it mismatches

@@ -4,10 +4,8 @@
 .subckt integrator2 V1P V1N UP UN OUTP OUTN FBP FBN VCM VCMI IBIAS LOWPOWER
 + P1 P1B P1E P1EB P2 P2B P2E P2EB CLR CLRB VDD VSS
 
-* amplifier, two OTA cells in parallel for twice the first integrator's gm,
-* because V2 carries both samplers; IBIAS (two units) splits between them
-xota SUMN SUMP OUTP OUTN FBP FBN VCM IBIAS LOWPOWER CMCA VBPA P1 P1B P2 P2B VDD VSS ota_folded_cascode
-xotb SUMN SUMP OUTP OUTN FBP FBN VCM IBIAS LOWPOWER CMCB VBPB P1 P1B P2 P2B VDD VSS ota_folded_cascode
+* amplifier, summing nodes SUMP (feedback to FBP) and SUMN
+xota SUMN SUMP OUTP OUTN FBP FBN VCM IBIAS LOWPOWER CMCA VBPA CLR CLRB P1 P1B P2 P2B VDD VSS ota_folded_cascode
 
 * integrating capacitors, 4 units a side
 XCIP0 SUMP FBP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1 $ 50 fF unit, own instance so it mismatches

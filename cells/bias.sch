@@ -145,15 +145,15 @@ N 980 30 980 400 {lab=VSS}
 T {1.25 pF each, hold VCMI against switch charge} 860 60 0 0 0.2 0.2 {}
 
 T {Outputs: one unit always on, three more switched off in LOWPOWER; regular-Vth switches keep ff hot leakage out} 1150 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 -300 0 0 {name=MA_IB_INT1 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 -300 0 0 {name=MA_IB_INT1 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1200 -500 1200 -330 {lab=VDD}
 N 1160 -300 1140 -300 {lab=N2}
 C {devices/lab_pin.sym} 1140 -300 0 0 {name=l101 lab=N2}
 N 1200 -300 1230 -300 {lab=VDD}
 C {devices/lab_pin.sym} 1230 -300 0 1 {name=l102 lab=VDD}
-T {2.5 uA unit, always on} 1140 -380 0 0 0.2 0.2 {}
+T {one unit always on, 5 uA} 1140 -380 0 0 0.2 0.2 {}
 N 1200 -270 1200 20 {lab=IB_INT1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 -300 0 0 {name=MB_IB_INT1 W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 -300 0 0 {name=MB_IB_INT1 W=6 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1340 -500 1340 -330 {lab=VDD}
 N 1300 -300 1280 -300 {lab=N2}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l103 lab=N2}

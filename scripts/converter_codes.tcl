@@ -272,23 +272,27 @@ if {$fit eq {}} {
     puts "converter_codes: first integrator step [format %.4f $step1] V (plan [format %.4f [expr {2 * $reference}]])"
 }
 
-# Second integrator: V2 = U/2 + V1/4 + running sum of V1/4, with the previous
-# V2 as a regressor so that incomplete settling stays out of the coefficients
+# Second integrator: V2 = U/2 + V1/4 + running sum of V1/4. The fit takes the
+# clock-to-clock differences, dV2[n] = dV1[n]/4 + V1[n]/4 + dU[n]/2, so that a
+# slow drift of V2 lands in the constant and not in the integrating term, and
+# it carries the previous dV2 so that incomplete settling stays out of both.
 set spread 0.0
-for {set clock $first} {$clock <= $last} {incr clock} {
-    set spread [expr {max($spread, abs($u($clock) - $u($first)))}]
+for {set clock [expr {$first + 1}]} {$clock <= $last} {incr clock} {
+    set step [expr {$u($clock) - $u([expr {$clock - 1}])}]
+    if {$clock == $first + 1} {set step_first $step}
+    set spread [expr {max($spread, abs($step - $step_first))}]
 }
 set use_input [expr {$spread * $reference > 1e-3}]
 set regressors {}
 set targets {}
-set running 0.0
-for {set clock $first} {$clock <= $last} {incr clock} {
-    set running [expr {$running + $v1($clock)}]
-    if {$clock == $first} continue
-    set row [list $v1($clock) $running $v2([expr {$clock - 1}]) 1.0]
-    if {$use_input} {lappend row [expr {$u($clock) * $reference}]}
+for {set clock [expr {$first + 2}]} {$clock <= $last} {incr clock} {
+    set before [expr {$clock - 1}]
+    set earlier [expr {$clock - 2}]
+    set row [list [expr {$v1($clock) - $v1($before)}] $v1($clock) \
+        [expr {$v2($before) - $v2($earlier)}] 1.0]
+    if {$use_input} {lappend row [expr {($u($clock) - $u($before)) * $reference}]}
     lappend regressors $row
-    lappend targets $v2($clock)
+    lappend targets [expr {$v2($clock) - $v2($before)}]
 }
 set fit [least_squares $regressors $targets]
 if {$fit eq {}} {
@@ -300,7 +304,7 @@ if {$fit eq {}} {
     set held [expr {1 - $previous}]
     set step2_error [expr {100.0 * max(abs($direct / $held / 0.25 - 1), abs($integrating / $held / 0.25 - 1))}]
     set settle [expr {100.0 * abs($previous)}]
-    puts "converter_codes: second integrator [format %.4f [expr {$direct / $held}]] V1 + [format %.4f [expr {$integrating / $held}]] sum of V1 (plan 0.25 and 0.25), previous sample [format %.4f $previous]"
+    puts "converter_codes: second integrator [format %.4f [expr {$direct / $held}]] V1 + [format %.4f [expr {$integrating / $held}]] sum of V1 (plan 0.25 and 0.25), previous step [format %.4f $previous]"
 }
 
 # Report the figures, with the average against a DC input in percent of the full-scale peak
