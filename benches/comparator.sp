@@ -1,102 +1,316 @@
-coarse comparator offset and decision time
+coarse flash thresholds, offset and decision time
 
-* Test the +250 mV comparator of the coarse flash (taps T11 and T6), whose offset is the largest of the six.
+* Clock s of a run decides on the V2 set during the P2 before it. Each binary search is
+* a 1 pF integrator: in the P1 after its decision a current window moves it by the step
+* of that clock, down if D was high, and V2 takes the next search's value at 0.34 clock.
 .param tclk = {62.5n*(1 + 3*lowpower)}
-.param threshold = {5*(vrefp - vrefn)/16}
-.param first = 0 second = 0
+.param t0 = 2n
+.param tv = {t0 + 0.34*tclk}
+.param tu = {t0 + 0.12*tclk}
+.param wu = {0.16*tclk}
+.param area = {1p/(wu + 1n)}
+.param half = {vdd/2}
+.param tstep = {t0 + tclk}
 
-* supply the comparator from its own source
+* searches of the first run: count comparators from first, 12 steps each
+.param count = 6 first = 0
+.param nmain = {12*count}
+.param cycle = {max(count, 1)*tclk}
+* decision timing after the searches, 1 in the nominal run
+.param timing = 1
+* common-mode run: 1 for the two searches of the worst comparator at VCM +30 and -30 mV
+.param cm = 0 nomw = 0
+.param w0 = 0 w1 = 0 w2 = 0 w3 = 0 w4 = 0 w5 = 0
+.csparam tclk = {tclk}
+.csparam mismatch = {MC_MM_SWITCH}
+
+* supplies, the flash on its own source for its power
 vdd vdd 0 {vdd}
-vcmp vddc 0 {vdd}
+vddf vddf 0 {vdd}
+vlp lowpowers 0 {lowpower*vdd}
+rlp lowpowers lowpower 100
 
-* drive taps T11 and T6 through the Thevenin resistance of the 8 kOhm ladder and its 1 pF decoupling
-vt11 t11s 0 {vrefn + 11*(vrefp - vrefn)/16}
-rt11 t11s t11 1.72k
-xdc11 t11 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-vt6 t6s 0 {vrefn + 6*(vrefp - vrefn)/16}
-rt6 t6s t6 1.88k
-xdc6 t6 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+* reference and common mode through 10 Ohm
+vrefp vrefps 0 {vrefp}
+rrefp vrefps vrefp 10
+vrefn vrefns 0 {vrefn}
+rrefn vrefns vrefn 10
+vcm vcms 0 {vcm}
+rcm vcms vcm 10
 
-* hold the input at the threshold plus first, and step it to plus second in the first reset phase
-vinp inps 0 pulse({vcm + (threshold + first)/2} {vcm + (threshold + second)/2} {2n + 0.8*tclk} 200p 200p {2*tclk} {4*tclk})
-vinn inns 0 pulse({vcm - (threshold + first)/2} {vcm - (threshold + second)/2} {2n + 0.8*tclk} 200p 200p {2*tclk} {4*tclk})
-rinp inps inp 100
-rinn inns inn 100
+* bias, ladder and phases; the integrator bias outputs sink into diodes as in their OTAs
+xbias lowpower ib1 ib2 ibres vcmi vdd 0 bias
+xd1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 reference_ladder
+vclk clks 0 pulse(0 {vdd} {t0} 150p 150p {tclk/2 - 150p} {tclk})
+rclk clks clk 100
+xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clock_generator
 
-* clock the comparator from P1 through the flash clock buffer, first edge at 2 ns
-* Every source edge sits on a multiple of the 10 ps time step, because ngspice stops with
-* timestep too small at a breakpoint half a step off the grid.
-vp1 p1s 0 pulse(0 {vdd} 2n 150p 150p {tclk/2 - 150p} {tclk})
-rp1 p1s p1 100
-xclk p1 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+* windows of the search, the all-low clock and the timing clocks
+vws ws 0 pwl(0 1 {tv + nmain*tclk - 500p} 1 {tv + nmain*tclk + 500p} 0)
+vwp wp 0 pwl(0 0 {tv + nmain*tclk - 500p} 0 {tv + nmain*tclk + 500p} {timing} {tv + (nmain + 1)*tclk - 500p} {timing} {tv + (nmain + 1)*tclk + 500p} 0)
+vwc wc 0 pwl(0 0 {tv - 500p} 0 {tv + 500p} {cm} {tv + 24*tclk - 500p} {cm} {tv + 24*tclk + 500p} 0)
 
-* load the comparator as in the flash
-xdut inp inn t11 t6 clk q qb vddc 0 strongarm
-xbufq q 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
-xbufqb qb 0 0 vdd vdd db sky130_fd_sc_hd__buf_2
-xreg 0 d 0 0 vdd vdd dr sky130_fd_sc_hd__dfxtp_2
-* estimated wire and residue amplifier decoder load
-cd d 0 10f
-cdb db 0 10f
+* slot of each comparator in the search, and its update window in the P1 after the decision
+vs0 s0 0 pulse(0 1 {(0 >= first && 0 < first + count) ? tv + (0 - first)*tclk - 500p : 1} 1n 1n {min(tclk - 1n, cycle - 3n)} {cycle})
+vs1 s1 0 pulse(0 1 {(1 >= first && 1 < first + count) ? tv + (1 - first)*tclk - 500p : 1} 1n 1n {min(tclk - 1n, cycle - 3n)} {cycle})
+vs2 s2 0 pulse(0 1 {(2 >= first && 2 < first + count) ? tv + (2 - first)*tclk - 500p : 1} 1n 1n {min(tclk - 1n, cycle - 3n)} {cycle})
+vs3 s3 0 pulse(0 1 {(3 >= first && 3 < first + count) ? tv + (3 - first)*tclk - 500p : 1} 1n 1n {min(tclk - 1n, cycle - 3n)} {cycle})
+vs4 s4 0 pulse(0 1 {(4 >= first && 4 < first + count) ? tv + (4 - first)*tclk - 500p : 1} 1n 1n {min(tclk - 1n, cycle - 3n)} {cycle})
+vs5 s5 0 pulse(0 1 {(5 >= first && 5 < first + count) ? tv + (5 - first)*tclk - 500p : 1} 1n 1n {min(tclk - 1n, cycle - 3n)} {cycle})
+vu0 u0 0 pulse(0 {area} {(0 >= first && 0 < first + count) ? tu + (1 - first)*tclk - 500p : 1} 1n 1n {wu} {cycle})
+vu1 u1 0 pulse(0 {area} {(1 >= first && 1 < first + count) ? tu + (2 - first)*tclk - 500p : 1} 1n 1n {wu} {cycle})
+vu2 u2 0 pulse(0 {area} {(2 >= first && 2 < first + count) ? tu + (3 - first)*tclk - 500p : 1} 1n 1n {wu} {cycle})
+vu3 u3 0 pulse(0 {area} {(3 >= first && 3 < first + count) ? tu + (4 - first)*tclk - 500p : 1} 1n 1n {wu} {cycle})
+vu4 u4 0 pulse(0 {area} {(4 >= first && 4 < first + count) ? tu + (5 - first)*tclk - 500p : 1} 1n 1n {wu} {cycle})
+vu5 u5 0 pulse(0 {area} {(5 >= first && 5 < first + count) ? tu + (6 - first)*tclk - 500p : 1} 1n 1n {wu} {cycle})
 
-* bring the bias mode out for the clock period of the last run
-vmode mode 0 {lowpower}
+* timing clocks: comparator k at its threshold +5 mV, then -5 mV, so D rises and falls
+vt0 e0 0 pulse(0 {timing} {tv + (nmain + 1)*tclk - 500p} 1n 1n {2*tclk - 1n} 1)
+vt1 e1 0 pulse(0 {timing} {tv + (nmain + 3)*tclk - 500p} 1n 1n {2*tclk - 1n} 1)
+vt2 e2 0 pulse(0 {timing} {tv + (nmain + 5)*tclk - 500p} 1n 1n {2*tclk - 1n} 1)
+vt3 e3 0 pulse(0 {timing} {tv + (nmain + 7)*tclk - 500p} 1n 1n {2*tclk - 1n} 1)
+vt4 e4 0 pulse(0 {timing} {tv + (nmain + 9)*tclk - 500p} 1n 1n {2*tclk - 1n} 1)
+vt5 e5 0 pulse(0 {timing} {tv + (nmain + 11)*tclk - 500p} 1n 1n {2*tclk - 1n} 1)
+vod od 0 pulse(0.005 -0.005 {tv + (nmain + 2)*tclk - 500p} 1n 1n {tclk - 1n} {2*tclk})
 
-.save v(vdd) v(clk) v(q) v(mode) i(vcmp)
+* common-mode searches, alternating clocks
+vsc0 sc0 0 pulse(0 1 {tv - 500p} 1n 1n {tclk - 1n} {2*tclk})
+vsc1 sc1 0 pulse(0 1 {tv + tclk - 500p} 1n 1n {tclk - 1n} {2*tclk})
+vuc0 uc0 0 pulse(0 {area} {tu + tclk - 500p} 1n 1n {wu} {2*tclk})
+vuc1 uc1 0 pulse(0 {area} {tu + 2*tclk - 500p} 1n 1n {wu} {2*tclk})
+
+* step of each search clock, halving from 50 mV
+bstep step 0 v = 0.1*pow(2, -1 - floor((time - tstep)/cycle))
+bstepc stepc 0 v = 0.1*pow(2, -1 - floor((time - tstep)/(2*tclk)))
+
+* search states
+bm0 0 m0 i = v(ws)*v(u0)*v(step)*(v(d0) > half ? -1 : 1)
+bm1 0 m1 i = v(ws)*v(u1)*v(step)*(v(d1) > half ? -1 : 1)
+bm2 0 m2 i = v(ws)*v(u2)*v(step)*(v(d2) > half ? -1 : 1)
+bm3 0 m3 i = v(ws)*v(u3)*v(step)*(v(d3) > half ? -1 : 1)
+bm4 0 m4 i = v(ws)*v(u4)*v(step)*(v(d4) > half ? -1 : 1)
+bm5 0 m5 i = v(ws)*v(u5)*v(step)*(v(d5) > half ? -1 : 1)
+bdw dw 0 v = w0*v(d0) + w1*v(d1) + w2*v(d2) + w3*v(d3) + w4*v(d4) + w5*v(d5)
+bmc0 0 mc0 i = v(wc)*v(uc0)*v(stepc)*(v(dw) > half ? -1 : 1)
+bmc1 0 mc1 i = v(wc)*v(uc1)*v(stepc)*(v(dw) > half ? -1 : 1)
+cm0 m0 0 1p
+cm1 m1 0 1p
+cm2 m2 0 1p
+cm3 m3 0 1p
+cm4 m4 0 1p
+cm5 m5 0 1p
+cmc0 mc0 0 1p
+cmc1 mc1 0 1p
+rm0 m0 0 1e12
+rm1 m1 0 1e12
+rm2 m2 0 1e12
+rm3 m3 0 1e12
+rm4 m4 0 1e12
+rm5 m5 0 1e12
+rmc0 mc0 0 1e12
+rmc1 mc1 0 1e12
+
+* V2 from the searches. A B-source loaded by the circuit slows every time step to a
+* crawl here, so the differential and common-mode values reach V2 through E-sources.
+bv2 v2d 0 v = v(ws)*(v(s0)*(-0.25 + v(m0)) + v(s1)*(-0.15 + v(m1)) + v(s2)*(-0.05 + v(m2))
++ + v(s3)*(0.05 + v(m3)) + v(s4)*(0.15 + v(m4)) + v(s5)*(0.25 + v(m5)))
++ - 0.4*v(wp)
++ + v(e0)*(-0.25 + v(m0) + v(od)) + v(e1)*(-0.15 + v(m1) + v(od)) + v(e2)*(-0.05 + v(m2) + v(od))
++ + v(e3)*(0.05 + v(m3) + v(od)) + v(e4)*(0.15 + v(m4) + v(od)) + v(e5)*(0.25 + v(m5) + v(od))
++ + v(wc)*(nomw + v(sc0)*v(mc0) + v(sc1)*v(mc1))
+bcm v2c 0 v = 0.03*v(wc)*(v(sc0) - v(sc1))
+ecm v2m vcms v2c 0 1
+ev2p v2ps v2m v2d 0 0.5
+ev2n v2ns v2m v2d 0 -0.5
+
+* V2 behind the second integrator's closed-loop output resistance
+rv2p v2ps v2p 2k
+rv2n v2ns v2n 2k
+
+* coarse flash, and the residue amplifier on V2 and D as in the channel
+xdut v2p v2n t6 t7 t8 t9 t10 t11 vcm p1 p1b p1e p1eb p2 p2b p2e p2eb
++ d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 dr0 dr1 dr2 dr3 dr4 dr5 c0 c1 c2 c3 c4 c5 vddf 0 coarse_flash
+xres v2p v2n rp rn rp rn d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 t4 t8 t12 vcm vcmi ibres
++ p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 residue_amplifier
+
+.options klu
 
 .control
 set num_threads=1
+save v(vdd) v(p1) v(xdut.clkc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
++ v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(mc0) v(mc1) i(vddf)
 
-* find the threshold, 12 halvings of +-100 mV
-let low = -0.1
-let high = 0.1
-let step = 0
-while step < 12
-  let middle = (low + high)/2
-  alterparam first = $&middle
-  alterparam second = $&middle
+* Fail loudly: every figure starts at a failing value and is overwritten only when its
+* search ended inside its range and its measures succeeded.
+set offset_mv = 1000
+set threshold_error_mv = 1000
+set decision_ns = 1000
+set d_after_p1_ns = 1000
+set power_uw = 1e6
+let period = tclk
+let limit = 0.1 - 0.2/4096
+
+* Keep the largest step at 6.25 ns in both speeds. With 25 ns steps at 4 MHz the floating
+* gates lost charge to integration error and thresholds moved by up to 2 mV.
+let tmax = 6.25e-9
+
+if mismatch > 0
+  * search the +50 mV comparator alone, the only one a mismatch sample needs
+  echo mismatch sample: searching the +50 mV comparator alone
+  alterparam count = 1
+  alterparam first = 3
+  alterparam timing = 0
   reset
-  tran 5p 5.5n
-  meas tran qend find v(q) at=5.5n
-  if qend > 0.5*v(clk)[length(v(clk)) - 1]
-    let high = middle
-  else
-    let low = middle
+  let tstop = 2e-9 + 12.35*period
+  tran 10p $&tstop 0 $&tmax
+  let m = v(m3)[length(v(m3)) - 1]
+  let mmv = 1000*m
+  echo search +50 mV ended $&mmv mV from nominal
+  if abs(m) < limit
+    set offset_mv = $&mmv
   end
-  echo step $&step offset $&middle
-  let step = step + 1
+  echo offset_mv = $offset_mv
+else
+  * run the six searches, then the timing clocks
+  echo first run: six threshold searches of 12 steps, then the timing clocks
+  let tstop = 2e-9 + 85.3*period
+  tran 10p $&tstop 0 $&tmax
+  let half = v(vdd)[0]/2
+  set half = $&half
+  let error = vector(6)
+  let error[0] = v(m0)[length(v(m0)) - 1]
+  let error[1] = v(m1)[length(v(m1)) - 1]
+  let error[2] = v(m2)[length(v(m2)) - 1]
+  let error[3] = v(m3)[length(v(m3)) - 1]
+  let error[4] = v(m4)[length(v(m4)) - 1]
+  let error[5] = v(m5)[length(v(m5)) - 1]
+  let inside = 1
+  let worst = 0
+  let k = 0
+  while k < 6
+    let thr = 1000*(0.1*(k - 2.5) + error[k])
+    let err = 1000*error[k]
+    echo comparator $&k threshold $&thr mV, error $&err mV
+    if abs(error[k]) >= limit
+      echo comparator $&k search ended at its limit
+      let inside = 0
+    end
+    if abs(error[k]) > abs(error[worst])
+      let worst = k
+    end
+    let k = k + 1
+  end
+  let largest = abs(error[worst])
+  let offset = 1000*error[3]
+
+  * time D from the comparator clock and from P1, rising at +5 mV and falling at -5 mV
+  let slowest = 0
+  let latest = -1
+  let measured = 0
+  let k = 0
+  while k < 6
+    let tdec = 2e-9 + (74 + 2*k)*period
+    let j = 0
+    while j < 2
+      let tfrom = tdec + j*period - 2e-9
+      let tto = tdec + j*period + 0.3*period
+      set tfrom = $&tfrom
+      set tto = $&tto
+      let tclock = 0
+      let tphase = 0
+      let tedge = 1
+      meas tran tclock when v(xdut.clkc)=$half rise=1 from=$tfrom to=$tto
+      meas tran tphase when v(p1)=$half rise=1 from=$tfrom to=$tto
+      set tfrom = $&tclock
+      if j = 0
+        set direction = rise
+      else
+        set direction = fall
+      end
+      if k = 0
+        meas tran tedge when v(d0)=$half $direction=1 from=$tfrom to=$tto
+      end
+      if k = 1
+        meas tran tedge when v(d1)=$half $direction=1 from=$tfrom to=$tto
+      end
+      if k = 2
+        meas tran tedge when v(d2)=$half $direction=1 from=$tfrom to=$tto
+      end
+      if k = 3
+        meas tran tedge when v(d3)=$half $direction=1 from=$tfrom to=$tto
+      end
+      if k = 4
+        meas tran tedge when v(d4)=$half $direction=1 from=$tfrom to=$tto
+      end
+      if k = 5
+        meas tran tedge when v(d5)=$half $direction=1 from=$tfrom to=$tto
+      end
+      let fromclock = 1e9*(tedge - tclock)
+      let fromp1 = 1e9*(tedge - tphase)
+      echo comparator $&k, D $direction: $&fromclock ns after its clock, $&fromp1 ns after P1 rises
+      if fromclock > 0 & fromclock < 10
+        let measured = measured + 1
+      end
+      let slowest = max(slowest, fromclock)
+      let latest = max(latest, fromp1)
+      let j = j + 1
+    end
+    let k = k + 1
+  end
+  if measured = 12
+    set decision_ns = $&slowest
+    set d_after_p1_ns = $&latest
+  end
+
+  * flash supply power over one clock of the search
+  let pfrom = 2e-9 + 2*period
+  let pto = 2e-9 + 3*period
+  meas tran iflash avg i(vddf) from=$&pfrom to=$&pto
+  let power = -1e6*iflash*v(vdd)[0]
+  set power_uw = $&power
+
+  * Keep what the second run needs in variables, which outlive this run's plot.
+  let nomw = 0.1*(worst - 2.5)
+  set worst = $&worst
+  set nomw = $&nomw
+  set largest = $&largest
+  set offset = $&offset
+  set inside = $&inside
+  set limit = $&limit
+
+  * rerun the worst comparator with the common mode of V2 at +30 and -30 mV
+  echo second run: comparator $worst with the common mode moved by +30 and -30 mV
+  alterparam count = 0
+  alterparam timing = 0
+  alterparam cm = 1
+  alterparam nomw = $nomw
+  alterparam w$worst = 1
+  reset
+  let tstop = 2e-9 + 24.3*period
+  tran 10p $&tstop 0 $&tmax
+  let up = v(mc0)[length(v(mc0)) - 1]
+  let down = v(mc1)[length(v(mc1)) - 1]
+  let upmv = 1000*($nomw + up)
+  let downmv = 1000*($nomw + down)
+  echo common mode +30 mV: threshold $&upmv mV, -30 mV: threshold $&downmv mV
+  let inside = $inside
+  if abs(up) >= $limit | abs(down) >= $limit
+    echo common-mode search ended at its limit
+    let inside = 0
+  end
+  let largest = max($largest, max(abs(up), abs(down)))
+  if inside = 1
+    set offset_mv = $offset
+    let errmv = 1000*largest
+    set threshold_error_mv = $&errmv
+  end
+  echo offset_mv = $offset_mv
+  echo threshold_error_mv = $threshold_error_mv
+  echo decision_ns = $decision_ns
+  echo d_after_p1_ns = $d_after_p1_ns
+  echo power_uw = $power_uw
 end
-let offset = (low + high)/2
-let offset_mv = 1000*offset
-echo offset_mv = $&offset_mv
-
-* keep the settings of the last run in variables, which outlive its plot
-let below = offset - 0.005
-let above = offset + 0.005
-let supply = v(vdd)[0]
-let half = supply/2
-let tclk = 62.5e-9*(1 + 3*v(mode)[0])
-let tstop = 2e-9 + 2*tclk
-let start = 1e-9 + tclk
-let stop = 1e-9 + 2*tclk
-set below = $&below
-set above = $&above
-set supply = $&supply
-set half = $&half
-set tstop = $&tstop
-set start = $&start
-set stop = $&stop
-
-* decide 5 mV below, then 5 mV above the threshold, and take one clock of supply current
-alterparam first = $below
-alterparam second = $above
-reset
-tran 10p $tstop
-meas tran tdecide trig v(clk) val=$half rise=2 targ v(q) val=$half td=$start rise=1
-meas tran icmp avg i(vcmp) from=$start to=$stop
-let decision_ns = 1e9*tdecide
-let power_uw = -1e6*icmp*$supply
-echo decision_ns = $&decision_ns
-echo power_uw = $&power_uw
 .endc
 .end

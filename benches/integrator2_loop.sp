@@ -49,7 +49,7 @@ rrn VREFNS VREFN 100
 xladder VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VSS reference_ladder
 
 * coarse flash and residue amplifier on the outputs
-xcoarse OUTP OUTN T6 T7 T8 T9 T10 T11 P1 P2
+xcoarse OUTP OUTN T6 T7 T8 T9 T10 T11 VCM P1 P1B P1E P1EB P2 P2B P2E P2EB
 + D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5
 + DR0 DR1 DR2 DR3 DR4 DR5 C0 C1 C2 C3 C4 C5 VDD VSS coarse_flash
 xres OUTP OUTN RP RN RP RN D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5 T4 T8 T12 VCM VCMI IB_RES

@@ -1,16 +1,21 @@
 * fine flash
 
-.include ../build/xschem/strongarm.spice
 
-.subckt fine_flash INP INN T6 T8 T10 CLKF P1 F0 F1 F2 FR0 FR1 FR2 VDD VSS
+.subckt fine_flash INP INN T6 T8 T10 P1 P1B P1E P1EB F0 F1 F2 FR0 FR1 FR2 VDD VSS
 
-* buffer CLKF for three tails and 12 precharge gates, about 30 fF
-xclk CLKF VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_2
+* Fire as P1E falls, half a nanosecond before the residue amplifier opens its switches at
+* P1 falling, so the decision is not taken on their feedthrough.
+xclk P1EB VSS VSS VDD VDD CLKF sky130_fd_sc_hd__clkbuf_2
+cwclk CLKF VSS 10f
 
-* compare the residue with -200, 0 and +200 mV while CLKF is high
-x0 INP INN T6 T10 CLKC Q0 QB0 VDD VSS strongarm
-x1 INP INN T8 T8 CLKC Q1 QB1 VDD VSS strongarm
-x2 INP INN T10 T6 CLKC Q2 QB2 VDD VSS strongarm
+* estimated wire load of the residue route
+cwinp INP VSS 10f
+cwinn INN VSS 10f
+
+* compare the residue with -200, 0 and +200 mV
+x0 INP INN T6 T10 CLKF Q0 QB0 VDD VSS strongarm_reference
+x1 INP INN T8 T8 CLKF Q1 QB1 VDD VSS strongarm_reference
+x2 INP INN T10 T6 CLKF Q2 QB2 VDD VSS strongarm_reference
 
 * drive the three fine units of the first integrator
 xf0 Q0 VSS VSS VDD VDD F0 sky130_fd_sc_hd__buf_2

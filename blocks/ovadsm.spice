@@ -49,7 +49,7 @@ xint2 V1P V1N INP INN V2P V2N V2P V2N VCM VCMI IB_INT2 LOWPOWER
 + P1 P1B P1E P1EB P2 P2B P2E P2EB CLR CLRB VDD VSS integrator2
 
 * coarse flash, D1 registered at P2 and again at P1 for the pins
-xcoarse V2P V2N T6 T7 T8 T9 T10 T11 P1 P2
+xcoarse V2P V2N T6 T7 T8 T9 T10 T11 VCM P1 P1B P1E P1EB P2 P2B P2E P2EB
 + D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5
 + DR0 DR1 DR2 DR3 DR4 DR5 COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5 VDD VSS coarse_flash
 
@@ -57,8 +57,8 @@ xcoarse V2P V2N T6 T7 T8 T9 T10 T11 P1 P2
 xres V2P V2N RP RN RP RN D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5 T4 T8 T12 VCM VCMI IB_RES
 + P1 P1B P1E P1EB P2 P2B P2E P2EB VDD VSS residue_amplifier
 
-* fine flash fires as P1 falls
-xfine RP RN T6 T8 T10 P1B P1 F0 F1 F2 FINE0 FINE1 FINE2 VDD VSS fine_flash
+* fine flash fires as P1E falls
+xfine RP RN T6 T8 T10 P1 P1B P1E P1EB F0 F1 F2 FINE0 FINE1 FINE2 VDD VSS fine_flash
 
 * estimated wire loads of the routes between blocks
 cwp1 P1 VSS 80f

@@ -4,175 +4,228 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=INP}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=INN}
-C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=OUTP}
-C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=OUTN}
-C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=SENP}
-C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=SENN}
-C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VCM}
-C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=IBIAS}
-C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=P1}
-C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=P1B}
-C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=P2}
-C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=P2B}
-C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=VDD}
-C {devices/iopin.sym} -400 520 0 0 {name=p14 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=IBIAS}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IBIAS}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {takes IBIAS, 10 uA, long for matching} 40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MB1 W=8 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=BIASP}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=IBIAS}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
-T {2x IBIAS into the PMOS diode} 340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MB2 W=8 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l10 lab=BIASP}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l11 lab=BIASP}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l12 lab=VDD}
-T {PMOS reference, 20 uA; lvt keeps headroom at 1.62 V} 640 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MT W=16 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 lab=VDD}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l14 lab=TAIL}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l15 lab=BIASP}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=VDD}
-T {tail 40 uA, 2x MB2} 940 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MINP W=16 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l17 lab=TAIL}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l18 lab=FIRSTP}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l19 lab=INP}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 lab=VDD}
-T {lvt pair at VCMI, gm/Id about 11} 1240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MINN W=16 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l21 lab=TAIL}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l22 lab=FIRSTN}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l23 lab=INN}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l24 lab=VDD}
-T {matches MINP} 1540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MLDP W=8 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l25 lab=FIRSTP}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=FIRSTP}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l27 lab=VSS}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l28 lab=VSS}
-T {diode part of the load, sets the first-stage common mode} 1840 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MLDN W=8 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -30 0 1 {name=l29 lab=FIRSTN}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=FIRSTN}
-C {devices/lab_pin.sym} 2120 30 0 1 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 2120 0 0 1 {name=l32 lab=VSS}
-T {matches MLDP} 2140 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MLXP W=7 L=0.5 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l33 lab=FIRSTP}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=FIRSTN}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l36 lab=VSS}
-T {cross-coupled 7/8 of the diode, raises first-stage gain, stays below latching} 40 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=MLXN W=7 L=0.5 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 370 0 1 {name=l37 lab=FIRSTN}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l38 lab=FIRSTP}
-C {devices/lab_pin.sym} 320 430 0 1 {name=l39 lab=VSS}
-C {devices/lab_pin.sym} 320 400 0 1 {name=l40 lab=VSS}
-T {matches MLXP} 340 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MN2P W=27 L=0.5 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 370 0 1 {name=l41 lab=OUTP}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l42 lab=FIRSTP}
-C {devices/lab_pin.sym} 620 430 0 1 {name=l43 lab=VSS}
-C {devices/lab_pin.sym} 620 400 0 1 {name=l44 lab=VSS}
-T {second stage, 39 uA from the load ratio 27/15, sets the non-dominant pole} 640 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 400 0 0 {name=MN2N W=27 L=0.5 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 370 0 1 {name=l45 lab=OUTN}
-C {devices/lab_pin.sym} 880 400 0 0 {name=l46 lab=FIRSTN}
-C {devices/lab_pin.sym} 920 430 0 1 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} 920 400 0 1 {name=l48 lab=VSS}
-T {matches MN2P} 940 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MPFP W=8 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 370 0 1 {name=l49 lab=VDD}
-C {devices/lab_pin.sym} 1220 430 0 1 {name=l50 lab=OUTP}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l51 lab=BIASP}
-C {devices/lab_pin.sym} 1220 400 0 1 {name=l52 lab=VDD}
-T {fixed half of the output load, 20 uA} 1240 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 400 0 0 {name=MPFN W=8 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1520 370 0 1 {name=l53 lab=VDD}
-C {devices/lab_pin.sym} 1520 430 0 1 {name=l54 lab=OUTN}
-C {devices/lab_pin.sym} 1480 400 0 0 {name=l55 lab=BIASP}
-C {devices/lab_pin.sym} 1520 400 0 1 {name=l56 lab=VDD}
-T {matches MPFP} 1540 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 400 0 0 {name=MPCP W=8 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 370 0 1 {name=l57 lab=VDD}
-C {devices/lab_pin.sym} 1820 430 0 1 {name=l58 lab=OUTP}
-C {devices/lab_pin.sym} 1780 400 0 0 {name=l59 lab=CMFB}
-C {devices/lab_pin.sym} 1820 400 0 1 {name=l60 lab=VDD}
-T {common-mode half of the output load, 2x MCD} 1840 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 400 0 0 {name=MPCN W=8 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2120 370 0 1 {name=l61 lab=VDD}
-C {devices/lab_pin.sym} 2120 430 0 1 {name=l62 lab=OUTN}
-C {devices/lab_pin.sym} 2080 400 0 0 {name=l63 lab=CMFB}
-C {devices/lab_pin.sym} 2120 400 0 1 {name=l64 lab=VDD}
-T {matches MPCP} 2140 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RZP W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 770 0 1 {name=l65 lab=OUTP}
-C {devices/lab_pin.sym} 0 830 0 1 {name=l66 lab=ZEROP}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l67 lab=VSS}
-T {3 kOhm nulling resistor, about 2/gm of the second stage} 40 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 800 0 0 {name=RZN W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 770 0 1 {name=l68 lab=OUTN}
-C {devices/lab_pin.sym} 300 830 0 1 {name=l69 lab=ZERON}
-C {devices/lab_pin.sym} 280 800 0 0 {name=l70 lab=VSS}
-T {matches RZP} 340 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 800 0 0 {name=CCP model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 770 0 1 {name=l71 lab=FIRSTP}
-C {devices/lab_pin.sym} 600 830 0 1 {name=l72 lab=ZEROP}
-T {Miller cap 150 fF, sets GBW with the pair gm} 640 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 800 0 0 {name=CCN model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 770 0 1 {name=l73 lab=FIRSTN}
-C {devices/lab_pin.sym} 900 830 0 1 {name=l74 lab=ZERON}
-T {matches CCP} 940 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MCTA W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 770 0 1 {name=l75 lab=CMTAILA}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l76 lab=IBIAS}
-C {devices/lab_pin.sym} 1220 830 0 1 {name=l77 lab=VSS}
-C {devices/lab_pin.sym} 1220 800 0 1 {name=l78 lab=VSS}
-T {sense tail, 10 uA, mirrors MB0} 1240 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MCTB W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 770 0 1 {name=l79 lab=CMTAILB}
-C {devices/lab_pin.sym} 1480 800 0 0 {name=l80 lab=IBIAS}
-C {devices/lab_pin.sym} 1520 830 0 1 {name=l81 lab=VSS}
-C {devices/lab_pin.sym} 1520 800 0 1 {name=l82 lab=VSS}
-T {matches MCTA} 1540 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 800 0 0 {name=MSAP W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 770 0 1 {name=l83 lab=VDD}
-C {devices/lab_pin.sym} 1780 800 0 0 {name=l84 lab=SENP}
-C {devices/lab_pin.sym} 1820 830 0 1 {name=l85 lab=CMTAILA}
-C {devices/lab_pin.sym} 1820 800 0 1 {name=l86 lab=VSS}
-T {wide enough to leave 0.3 V on the tail} 1840 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 800 0 0 {name=MSAR W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2120 770 0 1 {name=l87 lab=CMFB}
-C {devices/lab_pin.sym} 2080 800 0 0 {name=l88 lab=VCM}
-C {devices/lab_pin.sym} 2120 830 0 1 {name=l89 lab=CMTAILA}
-C {devices/lab_pin.sym} 2120 800 0 1 {name=l90 lab=VSS}
-T {matches MSAP} 2140 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MSBN W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l91 lab=VDD}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l92 lab=SENN}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l93 lab=CMTAILB}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l94 lab=VSS}
-T {matches MSAP} 40 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1200 0 0 {name=MSBR W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 1170 0 1 {name=l95 lab=CMFB}
-C {devices/lab_pin.sym} 280 1200 0 0 {name=l96 lab=VCM}
-C {devices/lab_pin.sym} 320 1230 0 1 {name=l97 lab=CMTAILB}
-C {devices/lab_pin.sym} 320 1200 0 1 {name=l98 lab=VSS}
-T {matches MSAP} 340 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1200 0 0 {name=MCD W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 1170 0 1 {name=l99 lab=VDD}
-C {devices/lab_pin.sym} 620 1230 0 1 {name=l100 lab=CMFB}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l101 lab=CMFB}
-C {devices/lab_pin.sym} 620 1200 0 1 {name=l102 lab=VDD}
-T {diode, 10 uA when the outputs sit at VCM} 640 1250 0 0 0.2 0.2 {}
-T {Fully differential two-stage Miller OTA with continuous common-mode feedback} -400 -80 0 0 0.3 0.3 {}
-T {Inputs at VCMI, outputs at VCM. P1, P1B, P2 and P2B are not used by this feedback and are kept for a switched one.} -400 -120 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -1500 -260 0 1 {name=p_INP lab=INP}
+C {devices/iopin.sym} -1500 -200 0 1 {name=p_INN lab=INN}
+C {devices/iopin.sym} 1400 -450 0 0 {name=p_OUTP lab=OUTP}
+C {devices/iopin.sym} 1400 -400 0 0 {name=p_OUTN lab=OUTN}
+C {devices/iopin.sym} 1400 150 0 0 {name=p_SENP lab=SENP}
+C {devices/iopin.sym} 1400 450 0 0 {name=p_SENN lab=SENN}
+C {devices/iopin.sym} -1500 20 0 1 {name=p_VCM lab=VCM}
+C {devices/iopin.sym} -1500 -350 0 1 {name=p_VCMI lab=VCMI}
+C {devices/iopin.sym} -1500 390 0 1 {name=p_IBIAS lab=IBIAS}
+C {devices/iopin.sym} -1500 620 0 1 {name=p_P2 lab=P2}
+C {devices/iopin.sym} -1500 -700 0 1 {name=p_VDD lab=VDD}
+C {devices/iopin.sym} -1500 700 0 1 {name=p_VSS lab=VSS}
+N -1500 -700 1400 -700 {}
+N -1500 700 1400 700 {}
+T {Two-stage Miller OTA, lvt PMOS inputs at VCMI, outputs at VCM} -1500 -860 0 0 0.4 0.4 {}
+T {The first-stage loads copy a replica of the tail and one input device, so their current tracks the tail at every corner} -1500 -810 0 0 0.25 0.25 {}
+T {and the common-mode error pair only steers the difference between the tail and the replica.} -1500 -780 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1400 450 0 1 {name=MB0 W=2 L=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N -1420 450 -1420 480 {}
+T {IBIAS diode, long for matching} -1530 495 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1250 450 0 0 {name=MB1 W=2 L=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N -1230 450 -1230 480 {}
+T {1:1, feeds MB2} -1220 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1250 -600 0 0 {name=MB2 W=4 L=1 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N -1230 -600 -1230 -630 {}
+T {PMOS reference, unit 4/1} -1220 -555 0 0 0.2 0.2 {}
+N -1500 390 -1420 390 {}
+N -1420 420 -1420 390 {}
+N -1420 390 -1360 390 {}
+N -1360 390 -1360 450 {}
+N -1380 450 -1270 450 {}
+N -1420 480 -1420 700 {}
+N -1230 480 -1230 700 {}
+N -1230 420 -1230 -570 {}
+N -1270 -600 -1290 -600 {}
+N -1290 -600 -1290 -540 {}
+N -1290 -540 -1230 -540 {}
+N -1230 -630 -1230 -700 {}
+N -1290 -660 560 -660 {}
+C {devices/lab_wire.sym} -370 -660 0 0 {name=w_BIASP lab=BIASP}
+N -1290 -600 -1290 -660 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -600 0 0 {name=MRT W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N -980 -600 -980 -630 {}
+T {replica tail, MT/4} -970 -555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -350 0 0 {name=MRI W=12 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N -980 -350 -940 -350 {}
+N -940 -350 -940 -280 {}
+C {devices/lab_pin.sym} -940 -280 0 1 {name=l_MRI lab=VDD}
+T {replica input at VCMI, MINP/2} -970 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 250 0 0 {name=MCD W=7.5 L=0.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N -980 250 -980 280 {}
+T {load diode, MLP/2} -970 310 0 0 0.2 0.2 {}
+N -1040 -660 -1040 -600 {}
+N -1040 -600 -1020 -600 {}
+N -980 -570 -980 -380 {}
+C {devices/lab_wire.sym} -980 -480 3 0 {name=w_RTAIL lab=RTAIL}
+N -980 -320 -980 220 {}
+C {devices/lab_wire.sym} -980 -50 3 0 {name=w_CMC lab=CMC}
+N -1020 250 -1040 250 {}
+N -1040 250 -1040 180 {}
+N -1040 180 -980 180 {}
+N -1500 -350 -1020 -350 {}
+N -1040 250 -1040 340 {}
+N -1040 340 -10 340 {}
+N -980 -630 -980 -700 {}
+N -980 280 -980 700 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -830 100 0 0 {name=MES W=4 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N -810 100 -770 100 {}
+N -770 100 -770 30 {}
+C {devices/lab_pin.sym} -770 30 0 1 {name=l_MES lab=VSS}
+T {sense, 1:4 as replica to tail} -960 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -630 100 0 0 {name=MER W=4 L=0.5 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N -610 100 -570 100 {}
+N -570 100 -570 30 {}
+C {devices/lab_pin.sym} -570 30 0 1 {name=l_MER lab=VSS}
+T {reference at VCM} -610 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -730 450 0 0 {name=MET W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N -710 450 -710 480 {}
+T {error tail, MB0/6} -700 495 0 0 0.2 0.2 {}
+N -810 160 -610 160 {}
+C {devices/lab_wire.sym} -710 160 0 0 {name=w_ETAIL lab=ETAIL}
+N -810 130 -810 160 {}
+N -610 160 -610 130 {}
+N -710 420 -710 160 {}
+N -750 450 -990 450 {}
+N -990 450 -990 520 {}
+N -990 520 -1300 520 {}
+N -1300 520 -1300 450 {}
+N -810 70 -810 -470 {}
+N -810 -470 -980 -470 {}
+N -610 70 -610 -460 {}
+N -610 -460 -180 -460 {}
+N -710 480 -710 700 {}
+N -1500 20 -670 20 {}
+N -670 20 -670 100 {}
+N -670 100 -650 100 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -600 0 0 {name=MT W=4 L=1 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N -180 -600 -180 -630 {}
+T {tail, 4 units of MB2} -170 -555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -350 -350 0 0 {name=MINP W=12 L=0.5 nf=3 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N -330 -350 -290 -350 {}
+N -290 -350 -290 -280 {}
+C {devices/lab_pin.sym} -290 -280 0 1 {name=l_MINP lab=VDD}
+T {lvt pair, short L for a small Cgs} -560 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -50 -350 0 1 {name=MINN W=12 L=0.5 nf=3 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N -70 -350 -110 -350 {}
+N -110 -350 -110 -280 {}
+C {devices/lab_pin.sym} -110 -280 0 0 {name=l_MINN lab=VDD}
+T {matches MINP} -10 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -350 250 0 0 {name=MLP W=7.5 L=0.5 nf=5 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N -330 250 -330 280 {}
+T {load, density of MN2P} -320 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -50 250 0 1 {name=MLN W=7.5 L=0.5 nf=5 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N -70 250 -70 280 {}
+T {matches MLP} -30 290 0 0 0.2 0.2 {}
+N -220 -660 -220 -600 {}
+N -180 -630 -180 -700 {}
+N -180 -570 -180 -420 {}
+N -330 -420 -70 -420 {}
+C {devices/lab_wire.sym} -200 -420 0 0 {name=w_TAIL lab=TAIL}
+N -330 -380 -330 -420 {}
+N -70 -420 -70 -380 {}
+N -330 -320 -330 220 {}
+C {devices/lab_wire.sym} -330 -50 3 0 {name=w_FIRSTP lab=FIRSTP}
+N -70 -320 -70 220 {}
+C {devices/lab_wire.sym} -70 -50 3 0 {name=w_FIRSTN lab=FIRSTN}
+N -370 250 -390 250 {}
+N -390 250 -390 340 {}
+N -30 250 -10 250 {}
+N -10 250 -10 340 {}
+N -330 280 -330 700 {}
+N -70 280 -70 700 {}
+N -1500 -260 -390 -260 {}
+N -390 -260 -390 -350 {}
+N -390 -350 -370 -350 {}
+N -1500 -200 10 -200 {}
+N 10 -200 10 -350 {}
+N 10 -350 -30 -350 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 120 0 0 {name=MSH W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -180 120 -140 120 {}
+N -140 120 -140 50 {}
+C {devices/lab_pin.sym} -140 50 0 1 {name=l_MSH lab=VSS}
+T {P2 reset of the first stage} -190 170 0 0 0.2 0.2 {}
+N -180 90 -330 90 {}
+N -180 150 -70 150 {}
+N -1500 620 -240 620 {}
+N -240 620 -240 120 {}
+N -240 120 -220 120 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 450 0 0 {name=MN2P W=7.5 L=0.5 nf=5 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 320 450 320 480 {}
+T {3x the load current, wide for a low VGS} 220 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 450 0 0 {name=MN2N W=7.5 L=0.5 nf=5 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 620 450 620 480 {}
+T {matches MN2P} 630 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=MP2P W=4 L=1 nf=2 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 320 -600 320 -630 {}
+T {6 units of MB2} 330 -555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -600 0 0 {name=MP2N W=4 L=1 nf=2 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 620 -600 620 -630 {}
+T {matches MP2P} 630 -555 0 0 0.2 0.2 {}
+N -330 0 260 0 {}
+N 260 0 260 450 {}
+N 260 450 280 450 {}
+N -70 60 560 60 {}
+N 560 60 560 450 {}
+N 560 450 580 450 {}
+N 260 -660 260 -600 {}
+N 260 -600 280 -600 {}
+N 560 -660 560 -600 {}
+N 560 -600 580 -600 {}
+N 320 -630 320 -700 {}
+N 620 -630 620 -700 {}
+N 320 -570 320 420 {}
+N 620 -570 620 420 {}
+N 320 480 320 700 {}
+N 620 480 620 700 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -100 0 0 {name=CCP model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 230 -260 0 0 {name=RZP W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 210 -260 0 0 {name=l_RZP lab=VSS}
+T {60 fF sets the crossover} 170 -50 0 0 0.2 0.2 {}
+T {1.9 kOhm, near 1/gm2} 100 -200 0 0 0.2 0.2 {}
+N 150 -70 150 0 {}
+N 150 -130 150 -230 {}
+C {devices/lab_wire.sym} 150 -180 3 0 {name=w_ZEROP lab=ZEROP}
+N 150 -230 230 -230 {}
+N 230 -290 230 -320 {}
+N 230 -320 320 -320 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 -40 0 0 {name=CCN model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 530 -200 0 0 {name=RZN W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 510 -200 0 0 {name=l_RZN lab=VSS}
+T {matches CCP} 470 10 0 0 0.2 0.2 {}
+T {matches RZP} 400 -140 0 0 0.2 0.2 {}
+N 450 -10 450 60 {}
+N 450 -70 450 -170 {}
+C {devices/lab_wire.sym} 450 -120 3 0 {name=w_ZERON lab=ZERON}
+N 450 -170 530 -170 {}
+N 530 -230 530 -260 {}
+N 530 -260 620 -260 {}
+N 320 -450 1400 -450 {}
+N 620 -400 1400 -400 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 220 0 0 {name=RSP W=0.35 L=190 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 980 220 0 0 {name=l_RSP lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1000 380 0 0 {name=RSN W=0.35 L=190 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 980 380 0 0 {name=l_RSN lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 220 0 0 {name=CSP model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 380 0 0 {name=CSN model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+T {180 kOhm each, light load} 760 190 0 0 0.2 0.2 {}
+T {on the output} 760 215 0 0 0.2 0.2 {}
+T {25 fF each, speeds up the sense} 1040 480 0 0 0.2 0.2 {}
+N 1000 190 1000 150 {}
+N 1000 150 1400 150 {}
+N 1000 410 1000 450 {}
+N 1000 450 1400 450 {}
+N 1000 250 1000 350 {}
+C {devices/lab_wire.sym} 1000 300 3 0 {name=w_CMO lab=CMO}
+N 1220 190 1220 150 {}
+N 1220 410 1220 450 {}
+N 1220 250 1220 300 {}
+N 1220 300 1000 300 {}
+N 1220 350 1220 300 {}
+N 1000 300 900 300 {}
+N 900 300 900 560 {}
+N 900 560 -870 560 {}
+N -870 560 -870 100 {}
+N -870 100 -850 100 {}
