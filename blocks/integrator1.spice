@@ -237,16 +237,5 @@ XMRP15P BP15 P2B VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=
 XMRN15N BN15 P2 VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 XMRN15P BN15 P2B VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
-* estimated wire loads, dropped once the block is drawn
-cwsp SUMP VSS 10f
-cwsn SUMN VSS 10f
-cwtp TOPP VSS 25f
-cwtn TOPN VSS 25f
-cwop OUTP VSS 15f
-cwon OUTN VSS 15f
-cwfp FBP VSS 10f
-cwfn FBN VSS 10f
-cwip INP VSS 40f
-cwin INN VSS 40f
 
 .ends integrator1
