@@ -20,11 +20,10 @@ rrp VREFPS VREFP 100
 vrn VREFNS 0 {vrefn}
 rrn VREFNS VREFN 100
 
-* bias: the first integrator on a bench current, VCMI and the load's current from the bias block
+* bias: the OTA's unit current, and VCMI at the bias block's 0.19 VDD
 iib1 VDD IB1 {20u*(1 - 0.75*lowpower)}
-xbias LOWPOWER IB_UNUSED IB_INT2 IB_RES VCMI VDD VSS bias
-vbi1 IB_UNUSED VSS 0
-vbres IB_RES VSS 0
+vcmi VCMIS 0 {0.19*vdd}
+rcmi VCMIS VCMI 100
 
 * differential input of 0.1 V about VCM
 vinp INPS 0 {vcm + vdiff/2}
@@ -127,11 +126,11 @@ xi1 INP INN V1P V1N V1P V1N SUMP SUMN CMC VBP VREFP VREFN VCM VCMI IB1 LOWPOWER
 + NL0 NL1 NL2 NL3 NL4 NL5 NL6 NL7 NL8 NL9 NL10 NL11 NL12 NL13 NL14
 + NHB0 NHB1 NHB2 NHB3 NHB4 NHB5 NHB6 NHB7 NHB8 NHB9 NHB10 NHB11 NHB12 NHB13 NHB14 VDD VSS integrator1
 
-* second integrator as the load, its input U at VCM
-rup VCM UP 100
-run VCM UN 100
-xi2 V1P V1N UP UN V2P V2N V2P V2N VCM VCMI IB_INT2 LOWPOWER
-+ P1 P1B P1E P1EB P2 P2B P2E P2EB CLR CLRB VDD VSS integrator2
+* The second integrator's input capacitors as the load, C2 and C3 (50 fF each) a side
+* to its summing node near VCMI. The block itself is left out, because the row must
+* run on extracted netlists alone and the second integrator is not drawn yet.
+cl2p V1P VCMI 100f
+cl2n V1N VCMI 100f
 
 .control
 set num_threads=1
