@@ -12,9 +12,10 @@ coarse flash thresholds, offset and decision time
 .param half = {vdd/2}
 .param tstep = {t0 + tclk}
 
-* searches of the first run: count comparators from first, 12 steps each
+* searches of the first run: count comparators from first, steps each; nine steps resolve 0.2 mV
+.param steps = 9
 .param count = 6 first = 0
-.param nmain = {12*count}
+.param nmain = {steps*count}
 .param cycle = {max(count, 1)*tclk}
 * decision timing after the searches, 1 in the nominal run
 .param timing = 1
@@ -22,6 +23,7 @@ coarse flash thresholds, offset and decision time
 .param cm = 0 nomw = 0
 .param w0 = 0 w1 = 0 w2 = 0 w3 = 0 w4 = 0 w5 = 0
 .csparam tclk = {tclk}
+.csparam nsteps = {steps}
 .csparam mismatch = {MC_MM_SWITCH}
 
 * supplies, the flash on its own source for its power
@@ -50,7 +52,7 @@ xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clock_generator
 * windows of the search, the all-low clock and the timing clocks
 vws ws 0 pwl(0 1 {tv + nmain*tclk - 500p} 1 {tv + nmain*tclk + 500p} 0)
 vwp wp 0 pwl(0 0 {tv + nmain*tclk - 500p} 0 {tv + nmain*tclk + 500p} {timing} {tv + (nmain + 1)*tclk - 500p} {timing} {tv + (nmain + 1)*tclk + 500p} 0)
-vwc wc 0 pwl(0 0 {tv - 500p} 0 {tv + 500p} {cm} {tv + 24*tclk - 500p} {cm} {tv + 24*tclk + 500p} 0)
+vwc wc 0 pwl(0 0 {tv - 500p} 0 {tv + 500p} {cm} {tv + 2*steps*tclk - 500p} {cm} {tv + 2*steps*tclk + 500p} 0)
 
 * slot of each comparator in the search, and its update window in the P1 after the decision
 vs0 s0 0 pulse(0 1 {(0 >= first && 0 < first + count) ? tv + (0 - first)*tclk - 500p : 1} 1n 1n {min(tclk - 1n, cycle - 3n)} {cycle})
@@ -150,7 +152,7 @@ set decision_ns = 1000
 set d_after_p1_ns = 1000
 set power_uw = 1e6
 let period = tclk
-let limit = 0.1 - 0.2/4096
+let limit = 0.1 - 0.2/2^nsteps
 
 * Keep the largest step at 6.25 ns in both speeds. With 25 ns steps at 4 MHz the floating
 * gates lost charge to integration error and thresholds moved by up to 2 mV.
@@ -163,7 +165,7 @@ if mismatch > 0
   alterparam first = 3
   alterparam timing = 0
   reset
-  let tstop = 2e-9 + 12.35*period
+  let tstop = 2e-9 + (nsteps + 0.35)*period
   tran 10p $&tstop 0 $&tmax
   let m = v(m3)[length(v(m3)) - 1]
   let mmv = 1000*m
@@ -174,8 +176,8 @@ if mismatch > 0
   echo offset_mv = $offset_mv
 else
   * run the six searches, then the timing clocks
-  echo first run: six threshold searches of 12 steps, then the timing clocks
-  let tstop = 2e-9 + 85.3*period
+  echo first run: six threshold searches of $&nsteps steps, then the timing clocks
+  let tstop = 2e-9 + (6*nsteps + 13.3)*period
   tran 10p $&tstop 0 $&tmax
   let half = v(vdd)[0]/2
   set half = $&half
@@ -211,7 +213,7 @@ else
   let measured = 0
   let k = 0
   while k < 6
-    let tdec = 2e-9 + (74 + 2*k)*period
+    let tdec = 2e-9 + (6*nsteps + 2 + 2*k)*period
     let j = 0
     while j < 2
       let tfrom = tdec + j*period - 2e-9
@@ -288,7 +290,7 @@ else
   alterparam nomw = $nomw
   alterparam w$worst = 1
   reset
-  let tstop = 2e-9 + 24.3*period
+  let tstop = 2e-9 + (2*nsteps + 0.3)*period
   tran 10p $&tstop 0 $&tmax
   let up = v(mc0)[length(v(mc0)) - 1]
   let down = v(mc1)[length(v(mc1)) - 1]

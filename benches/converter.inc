@@ -25,11 +25,13 @@ rrst rst_s reset_n 50
 vlp lowpower 0 {lowpower * vdd}
 
 
+.include $ROOT/blocks/ovadsm.spice
 xdut inp inn vrefp vrefn vcm clk lowpower reset_n
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 vdd 0 ovadsm
 
-* KLU, and a largest step of a fortieth of the clock so both speeds cost alike
-.options klu
+* KLU, and a largest step of a fortieth of the clock so both speeds cost alike. A relative
+* tolerance of 2e-3 saves a fifth of the CPU and gives the same codes.
+.options klu reltol=2e-3
 .tran {period/40} {tstop}
 
 .control

@@ -1,7 +1,7 @@
 integrator2 settling with its loads
 
 .param tclk = {62.5n*(1+3*lowpower)}
-.param tstep = {2n + 6.5*tclk}
+.param tstep = {2n + 12.5*tclk}
 .param v1step = 0.2
 .csparam tclk = {tclk}
 .csparam tstep = {tstep}
@@ -27,15 +27,17 @@ vclk CLKS 0 pulse(0 {vdd} 2n 150p 150p {tclk/2 - 150p} {tclk})
 rclk CLKS CLK 100
 xclock CLK P1 P1B P1E P1EB P2 P2B P2E P2EB VDD VSS clock_generator
 
-* clear for six clocks, released in the middle of P1
-vclr CLRS 0 pwl(0 {vdd} {2n + 5.75*tclk} {vdd} {2n + 5.75*tclk + 150p} 0)
-vclrb CLRBS 0 pwl(0 0 {2n + 5.75*tclk} 0 {2n + 5.75*tclk + 150p} {vdd})
+* clear for two clocks, released in the middle of P1, then ten clocks for the CMFB to settle
+vclr CLRS 0 pwl(0 {vdd} {2n + 1.75*tclk} {vdd} {2n + 1.75*tclk + 150p} 0)
+vclrb CLRBS 0 pwl(0 0 {2n + 1.75*tclk} 0 {2n + 1.75*tclk + 150p} {vdd})
 rclr CLRS CLR 100
 rclrb CLRBS CLRB 100
 
-* V1 steps from -v1step to +v1step as P2 begins, U at zero
-vv1p V1PS 0 pwl(0 {vcm - v1step/2} {tstep} {vcm - v1step/2} {tstep + 150p} {vcm + v1step/2})
-vv1n V1NS 0 pwl(0 {vcm + v1step/2} {tstep} {vcm + v1step/2} {tstep + 150p} {vcm - v1step/2})
+* V1 at zero, to -v1step early in the P1 before the step, then to +v1step as P2 begins, U at zero
+vv1p V1PS 0 pwl(0 {vcm} {tstep - tclk/2 + 2n} {vcm} {tstep - tclk/2 + 2.15n} {vcm - v1step/2}
++ {tstep} {vcm - v1step/2} {tstep + 150p} {vcm + v1step/2})
+vv1n V1NS 0 pwl(0 {vcm} {tstep - tclk/2 + 2n} {vcm} {tstep - tclk/2 + 2.15n} {vcm + v1step/2}
++ {tstep} {vcm + v1step/2} {tstep + 150p} {vcm - v1step/2})
 rv1p V1PS V1P 100
 rv1n V1NS V1N 100
 rup VCM UP 100

@@ -1,7 +1,5 @@
 * clock generator
 
-.include ../build/xschem/clock_inverter.spice
-
 .subckt clock_generator CLK P1 P1B P1E P1EB P2 P2B P2E P2EB VDD VSS
 
 * input buffer

@@ -1,14 +1,5 @@
 * ovadsm channel
 
-.include integrator1.spice
-.include unit_drivers.spice
-.include integrator2.spice
-.include coarse_flash.spice
-.include fine_flash.spice
-.include residue_amplifier.spice
-.include clock_generator.spice
-.include ../build/xschem/bias.spice
-.include ../build/xschem/reference_ladder.spice
 
 * Shared levels
 *   VCM    output common mode of every OTA, half the supply (pin)

@@ -145,21 +145,21 @@ N 980 30 980 400 {lab=VSS}
 T {1.25 pF each, hold VCMI against switch charge} 860 60 0 0 0.2 0.2 {}
 
 T {Outputs: one unit always on, three more switched off in LOWPOWER; regular-Vth switches keep ff hot leakage out} 1150 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 -300 0 0 {name=MA_IB_INT1 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 -300 0 0 {name=MA_IB_INT1 W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1200 -500 1200 -330 {lab=VDD}
 N 1160 -300 1140 -300 {lab=N2}
 C {devices/lab_pin.sym} 1140 -300 0 0 {name=l101 lab=N2}
 N 1200 -300 1230 -300 {lab=VDD}
 C {devices/lab_pin.sym} 1230 -300 0 1 {name=l102 lab=VDD}
-T {one unit always on, 5 uA} 1140 -380 0 0 0.2 0.2 {}
+T {1.5 units always on, so both integrators settle at ss cold} 1140 -380 0 0 0.2 0.2 {}
 N 1200 -270 1200 20 {lab=IB_INT1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 -300 0 0 {name=MB_IB_INT1 W=6 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 -300 0 0 {name=MB_IB_INT1 W=9 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1340 -500 1340 -330 {lab=VDD}
 N 1300 -300 1280 -300 {lab=N2}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l103 lab=N2}
 N 1340 -300 1370 -300 {lab=VDD}
 C {devices/lab_pin.sym} 1370 -300 0 1 {name=l104 lab=VDD}
-T {three units} 1380 -340 0 0 0.2 0.2 {}
+T {4.5 units} 1380 -340 0 0 0.2 0.2 {}
 N 1340 -270 1340 -230 {lab=O_IB_INT1}
 N 1340 -230 1340 -190 {lab=O_IB_INT1}
 C {devices/lab_pin.sym} 1340 -230 0 1 {name=l209 lab=O_IB_INT1}
@@ -170,21 +170,21 @@ N 1340 -160 1370 -160 {lab=VDD}
 C {devices/lab_pin.sym} 1370 -160 0 1 {name=l106 lab=VDD}
 N 1340 -130 1340 -80 {lab=IB_INT1}
 N 1200 -80 1340 -80 {lab=IB_INT1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -300 0 0 {name=MA_IB_INT2 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -300 0 0 {name=MA_IB_INT2 W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1500 -500 1500 -330 {lab=VDD}
 N 1460 -300 1440 -300 {lab=N2}
 C {devices/lab_pin.sym} 1440 -300 0 0 {name=l107 lab=N2}
 N 1500 -300 1530 -300 {lab=VDD}
 C {devices/lab_pin.sym} 1530 -300 0 1 {name=l108 lab=VDD}
-T {two units, the second integrator has two OTA cells} 1440 -380 0 0 0.2 0.2 {}
+T {1.5 units, as the first integrator} 1440 -380 0 0 0.2 0.2 {}
 N 1500 -270 1500 20 {lab=IB_INT2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 -300 0 0 {name=MB_IB_INT2 W=6 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 -300 0 0 {name=MB_IB_INT2 W=9 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1640 -500 1640 -330 {lab=VDD}
 N 1600 -300 1580 -300 {lab=N2}
 C {devices/lab_pin.sym} 1580 -300 0 0 {name=l109 lab=N2}
 N 1640 -300 1670 -300 {lab=VDD}
 C {devices/lab_pin.sym} 1670 -300 0 1 {name=l110 lab=VDD}
-T {six units} 1680 -340 0 0 0.2 0.2 {}
+T {4.5 units} 1680 -340 0 0 0.2 0.2 {}
 N 1640 -270 1640 -230 {lab=O_IB_INT2}
 N 1640 -230 1640 -190 {lab=O_IB_INT2}
 C {devices/lab_pin.sym} 1640 -230 0 1 {name=l210 lab=O_IB_INT2}

@@ -67,7 +67,7 @@ T {cascode density} -1060 -20 0 0 0.2 0.2 {}
 N -1100 30 -1100 60 {lab=XC}
 N -1100 60 -1100 90 {lab=XC}
 C {devices/lab_pin.sym} -1100 60 0 1 {name=l105 lab=XC}
-C {sky130_fd_pr/res_high_po.sym} -1100 120 0 0 {name=RC1 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1100 120 0 0 {name=RC1 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
 N -1120 120 -1150 120 {lab=VSS}
 C {devices/lab_pin.sym} -1150 120 0 0 {name=l8 lab=VSS}
 T {fold = Iu * RC1, 0.27 V at tt} -1080 110 0 0 0.2 0.2 {}
@@ -75,7 +75,7 @@ N -1100 150 -1100 230 {lab=XC2}
 N -1100 190 -900 190 {lab=XC2}
 N -900 190 -900 230 {lab=XC2}
 C {devices/lab_pin.sym} -900 190 0 1 {name=l106 lab=XC2}
-C {sky130_fd_pr/res_high_po.sym} -1100 260 0 0 {name=RC2 W=0.35 L=24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1100 260 0 0 {name=RC2 W=0.35 L=16 model=res_high_po spiceprefix=X mult=1}
 N -1120 260 -1150 260 {lab=VSS}
 C {devices/lab_pin.sym} -1150 260 0 0 {name=l9 lab=VSS}
 T {2 RC1, in series for Iu/4: three quarters of the fold, since the sinks need less at low current} -1080 270 0 0 0.2 0.2 {}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} -670 300 0 1 {name=l19 lab=VSS}
 N -700 330 -700 400 {lab=VSS}
 
 N -450 -600 -450 -530 {lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} -450 -500 0 0 {name=RP1 W=0.35 L=10.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -450 -500 0 0 {name=RP1 W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
 N -470 -500 -500 -500 {lab=VSS}
 C {devices/lab_pin.sym} -500 -500 0 0 {name=l20 lab=VSS}
 T {PTOP = VDD - Iu * RP1} -430 -540 0 0 0.2 0.2 {}
@@ -131,7 +131,7 @@ N -450 -470 -450 -410 {lab=YP2}
 N -450 -440 -330 -440 {lab=YP2}
 N -330 -440 -330 -410 {lab=YP2}
 C {devices/lab_pin.sym} -330 -440 0 1 {name=l108 lab=YP2}
-C {sky130_fd_pr/res_high_po.sym} -450 -380 0 0 {name=RP2 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -450 -380 0 0 {name=RP2 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
 N -470 -380 -500 -380 {lab=VSS}
 C {devices/lab_pin.sym} -500 -380 0 0 {name=l21 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -350 -380 0 0 {name=SWP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -229,8 +229,8 @@ lappend rows [list nmos [list \
 
 # Bias resistors, the long ones in two series segments, and the CMFB capacitors
 lappend rows [list passive [list \
-    [res 12 XC2 XC] [res 12 VSS RCM] [res 12 XC2 RCM] \
-    [res 10.5 VDD YP2] [res 10.5 YP RPM] [res 10.5 YP2 RPM] \
+    [res 8 XC2 XC] [res 8 VSS RCM] [res 8 XC2 RCM] \
+    [res 7 VDD YP2] [res 7 YP RPM] [res 7 YP2 RPM] \
     [cap 3.6 FBP CMC] [cap 3.6 RTP RBP] [cap 3.6 FBN CMC] [cap 3.6 RTN RBN]]]
 
 # ---------------------------------------------------------------------------
