@@ -20,8 +20,8 @@ rrp VREFPS VREFP 100
 vrn VREFNS 0 {vrefn}
 rrn VREFNS VREFN 100
 
-* bias: the OTA's unit current, and VCMI at the bias block's 0.19 VDD
-iib1 VDD IB1 {20u*(1 - 0.75*lowpower)}
+* bias: the unit current that the bias block gives at the corner, and VCMI at its 0.19 VDD
+iib1 VDD IB1 {ibias*(1 - 0.75*lowpower)}
 vcmi VCMIS 0 {0.19*vdd}
 rcmi VCMIS VCMI 100
 

@@ -20,7 +20,7 @@ xor2 P2EI P2ED VSS VSS VDD VDD P2I sky130_fd_sc_hd__or2_1
 xg1 P1I VSS VSS VDD VDD P1D sky130_fd_sc_hd__dlygate4sd1_1
 xg2 P2I VSS VSS VDD VDD P2D sky130_fd_sc_hd__dlygate4sd1_1
 
-* output drivers, true and complement from one node so their edges line up
+* output drivers; each true phase trails its complement by one clkinv_4 delay
 xp1a P1I VSS VSS VDD VDD P1N sky130_fd_sc_hd__clkinv_4
 xp1 P1N P1 VDD VSS clock_inverter
 xp1b P1I P1B VDD VSS clock_inverter

@@ -154,20 +154,22 @@ xdb3 QB3 VSS VSS VDD VDD DB3 sky130_fd_sc_hd__buf_2
 xdb4 QB4 VSS VSS VDD VDD DB4 sky130_fd_sc_hd__buf_2
 xdb5 QB5 VSS VSS VDD VDD DB5 sky130_fd_sc_hd__buf_2
 
-* register D1 as P2 rises, strength 2 for two unit drivers each
-xr0 P2 D0 VSS VSS VDD VDD DR0 sky130_fd_sc_hd__dfxtp_2
-xr1 P2 D1 VSS VSS VDD VDD DR1 sky130_fd_sc_hd__dfxtp_2
-xr2 P2 D2 VSS VSS VDD VDD DR2 sky130_fd_sc_hd__dfxtp_2
-xr3 P2 D3 VSS VSS VDD VDD DR3 sky130_fd_sc_hd__dfxtp_2
-xr4 P2 D4 VSS VSS VDD VDD DR4 sky130_fd_sc_hd__dfxtp_2
-xr5 P2 D5 VSS VSS VDD VDD DR5 sky130_fd_sc_hd__dfxtp_2
+* Register D1 as P2E rises, strength 2 for two unit drivers each. P2E falls a delay
+* before the comparators fire, so D never changes at a falling clock edge, where a slow
+* P2 let the new decision race through the flip-flops at ff and 105 C.
+xr0 P2E D0 VSS VSS VDD VDD DR0 sky130_fd_sc_hd__dfxtp_2
+xr1 P2E D1 VSS VSS VDD VDD DR1 sky130_fd_sc_hd__dfxtp_2
+xr2 P2E D2 VSS VSS VDD VDD DR2 sky130_fd_sc_hd__dfxtp_2
+xr3 P2E D3 VSS VSS VDD VDD DR3 sky130_fd_sc_hd__dfxtp_2
+xr4 P2E D4 VSS VSS VDD VDD DR4 sky130_fd_sc_hd__dfxtp_2
+xr5 P2E D5 VSS VSS VDD VDD DR5 sky130_fd_sc_hd__dfxtp_2
 
-* register again as P1 rises, so that COARSE changes with FINE
-xq0 P1 DR0 VSS VSS VDD VDD C0 sky130_fd_sc_hd__dfxtp_1
-xq1 P1 DR1 VSS VSS VDD VDD C1 sky130_fd_sc_hd__dfxtp_1
-xq2 P1 DR2 VSS VSS VDD VDD C2 sky130_fd_sc_hd__dfxtp_1
-xq3 P1 DR3 VSS VSS VDD VDD C3 sky130_fd_sc_hd__dfxtp_1
-xq4 P1 DR4 VSS VSS VDD VDD C4 sky130_fd_sc_hd__dfxtp_1
-xq5 P1 DR5 VSS VSS VDD VDD C5 sky130_fd_sc_hd__dfxtp_1
+* register again as P1E rises, so that COARSE changes with FINE
+xq0 P1E DR0 VSS VSS VDD VDD C0 sky130_fd_sc_hd__dfxtp_1
+xq1 P1E DR1 VSS VSS VDD VDD C1 sky130_fd_sc_hd__dfxtp_1
+xq2 P1E DR2 VSS VSS VDD VDD C2 sky130_fd_sc_hd__dfxtp_1
+xq3 P1E DR3 VSS VSS VDD VDD C3 sky130_fd_sc_hd__dfxtp_1
+xq4 P1E DR4 VSS VSS VDD VDD C4 sky130_fd_sc_hd__dfxtp_1
+xq5 P1E DR5 VSS VSS VDD VDD C5 sky130_fd_sc_hd__dfxtp_1
 
 .ends coarse_flash

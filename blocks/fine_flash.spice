@@ -22,9 +22,10 @@ xf0 Q0 VSS VSS VDD VDD F0 sky130_fd_sc_hd__buf_2
 xf1 Q1 VSS VSS VDD VDD F1 sky130_fd_sc_hd__buf_2
 xf2 Q2 VSS VSS VDD VDD F2 sky130_fd_sc_hd__buf_2
 
-* register FINE as P1 rises, while the latches still hold F
-xr0 P1 F0 VSS VSS VDD VDD FR0 sky130_fd_sc_hd__dfxtp_1
-xr1 P1 F1 VSS VSS VDD VDD FR1 sky130_fd_sc_hd__dfxtp_1
-xr2 P1 F2 VSS VSS VDD VDD FR2 sky130_fd_sc_hd__dfxtp_1
+* register FINE as P1E rises, while the latches still hold F; P1E falls a buffer and a
+* decision before F can change, where P1, a delay later, would race the new code
+xr0 P1E F0 VSS VSS VDD VDD FR0 sky130_fd_sc_hd__dfxtp_1
+xr1 P1E F1 VSS VSS VDD VDD FR1 sky130_fd_sc_hd__dfxtp_1
+xr2 P1E F2 VSS VSS VDD VDD FR2 sky130_fd_sc_hd__dfxtp_1
 
 .ends fine_flash

@@ -195,21 +195,21 @@ N 1640 -160 1670 -160 {lab=VDD}
 C {devices/lab_pin.sym} 1670 -160 0 1 {name=l112 lab=VDD}
 N 1640 -130 1640 -80 {lab=IB_INT2}
 N 1500 -80 1640 -80 {lab=IB_INT2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 -300 0 0 {name=MA_IB_RES W=1.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 -300 0 0 {name=MA_IB_RES W=2.25 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1800 -500 1800 -330 {lab=VDD}
 N 1760 -300 1740 -300 {lab=N2}
 C {devices/lab_pin.sym} 1740 -300 0 0 {name=l113 lab=N2}
 N 1800 -300 1830 -300 {lab=VDD}
 C {devices/lab_pin.sym} 1830 -300 0 1 {name=l114 lab=VDD}
-T {1.5 units for the residue amplifier, settling at ss cold} 1740 -380 0 0 0.2 0.2 {}
+T {2.25 units for the residue amplifier, settling at ss and -40 C} 1740 -380 0 0 0.2 0.2 {}
 N 1800 -270 1800 20 {lab=IB_RES}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 -300 0 0 {name=MB_IB_RES W=4.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 -300 0 0 {name=MB_IB_RES W=6.75 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1940 -500 1940 -330 {lab=VDD}
 N 1900 -300 1880 -300 {lab=N2}
 C {devices/lab_pin.sym} 1880 -300 0 0 {name=l115 lab=N2}
 N 1940 -300 1970 -300 {lab=VDD}
 C {devices/lab_pin.sym} 1970 -300 0 1 {name=l116 lab=VDD}
-T {4.5 units} 1980 -340 0 0 0.2 0.2 {}
+T {6.75 units} 1980 -340 0 0 0.2 0.2 {}
 N 1940 -270 1940 -230 {lab=O_IB_RES}
 N 1940 -230 1940 -190 {lab=O_IB_RES}
 C {devices/lab_pin.sym} 1940 -230 0 1 {name=l211 lab=O_IB_RES}

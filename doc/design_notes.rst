@@ -197,3 +197,120 @@ OTA out of headroom at the crossings
    wide, and in quarter bias the folds drop to three quarters, which keeps
    every device 69 mV or more from triode at the four corners and the four
    crossings (`make crossings` for ota_saturation).
+
+Second integrator's gates nearly off at ss and -40 C
+   The switched unit of the second integrator and its input path used
+   regular-Vth transmission gates. At ss, -40 C and 1.62 V a gate passing
+   about 0.9 V barely conducts, and the unit's bottom plate reached 0.815 V of
+   0.91 V after 30 ns. V2 then stepped 124 mV instead of 150 mV
+   (`integrator2_settling` at ss_cold). lvt gates sized as the first
+   integrator's give a step of 149.5 mV and 1.56 mV at the sampling edge.
+
+Settling bench measured the common-mode start-up
+   `integrator2_settling` released the clear 0.75 clock before the step, while
+   the common-mode feedback was still pulling the outputs from 120 mV above
+   VCM. The bench now clears for two clocks and steps ten clocks later.
+
+Integrators slewed at ss and -40 C
+   With the lvt gates the channel still missed its second-integrator rows at
+   ss_cold: a step error of 9.7 % and v2_settle_pct of 7.3 % over 128 clocks
+   (12.3 % and 8.4 % on the ramp), the same over clocks 85 to 128, so not a
+   start-up effect. A 24-clock probe of the ramp with the summing nodes saved
+   showed the second OTA's input still 2 mV off at the end of P2 and V2 moving
+   2 to 5 mV after P2E fell, while V1 crept through P2. The constant-gm bias
+   gives 11.5 uA at ss_cold against 19.6 uA at tt (`bias` bench), because
+   mobility rises at -40 C and res_high_po is high, so both OTAs slew. Raising
+   the integrator bias by half brought the probe's steps after P2E down two to
+   three times, but pushed the PMOS cascodes 70 mV into triode at ff_hot with
+   +-0.4 V of output, because the fold and cascode drops are the unit current
+   times a resistor. With the bias raised by half and the four bias resistors
+   of the OTA cut to two thirds (RC1 8 um, RC2 16 um, RP1 7 um, RP2 14 um),
+   the drops are unchanged and the least saturation margin is 57.7 mV
+   (ss_cold), 86 mV at ff_hot (`ota_saturation`). The ramp at ss_cold then
+   gives a step error of 4.2 % and v2_settle_pct of 3.3 %, still over its 2 %.
+
+Converter CPU
+   A 24-clock converter run at tt took 330 s. A relative tolerance of 2e-3
+   takes 271 s with the same codes and V2 within 2 mV after 20 clocks; a
+   transient tolerance of 14 took 236 s but changed the code from the first
+   clock and was dropped; a largest step of a twentieth of the clock saved
+   3 % more and was not taken. The comparator searches were cut from 12 to 9
+   steps (0.2 mV resolution), a quarter less CPU for each sample.
+
+First integrator layout
+   The first cut of the Magic script met these faults before it was clean.
+   The GDS top cell took the path as its name until the script set the cell
+   name before saving. Every well floated, because the bulk wire started just
+   past the end of the tap's metal1, and resistor ends were open for the same
+   reason at the poly contacts. The current sinks came out at half width,
+   because the generator's width is per finger. 1021 via1 enclosure errors
+   came from metal1 that stopped at the via centre, and MIM spacing errors
+   from metal3 within 1.2 um of a plate. On the extracted block the
+   integration step was 20.8 % off, because the P2 line ran beside the TOPN
+   spine (6.3 fF) and added charge to one side at every step; moving the
+   top-plate spines to the far edge gave 3.5 %, and reordered buses, spare
+   tracks and a wider column pitch gave 0.14 % at tt.
+
+Wire loads of the first integrator were estimated five to nine times too low
+   The extracted first integrator (`signoff run signoff/integrator1.toml`,
+   total wiring capacitance of each net, the part to VSS in brackets) carries
+   far more than its schematic's estimated wire loads:
+
+   ========== ================== ==========
+   Net        Extracted (fF)     Estimate
+   ========== ================== ==========
+   SUMP/SUMN  94 (16) / 92 (18)  10
+   TOPP/TOPN  107 (32) / 106 (32) 25
+   OUTP/OUTN  98 (10) / 101 (12) 15
+   FBP/FBN    96 (21) / 98 (21)  10
+   INP/INN    220 (59) / 208 (42) 40
+   ========== ================== ==========
+
+   Most of it is coupling between the nets of one side: FBP to SUMP 23 fF,
+   SUMP to SUMN 25 fF, TOPP to TOPN 24 fF, and about 2.7 fF between each
+   input unit's plates. The estimates counted only capacitance to VSS. The
+   loop bench (`integrator1_loop`, 16 MHz) shows the effect:
+
+   ======= ============================== =========================
+   Corner  Schematic with estimated loads Extracted
+   ======= ============================== =========================
+   tt      73.0 deg, 89 MHz, 48.6 dB      74.6 deg, 56 MHz, 53.6 dB
+   ss_hot  74.4 deg, 63 MHz, 46.2 dB      75.1 deg, 45 MHz, 49.0 dB
+   ======= ============================== =========================
+
+   The phase margin holds, but the crossover falls by about a third, which
+   slows the first integrator inside the loop and adds to the second
+   integrator's settling misses at the slow corners.
+
+   The other blocks still carry their first estimates, which were made the
+   same way and are likely low by a similar factor; their figures will move
+   when each is drawn.
+
+COARSE pins took a race at ff and 105 C
+   In the matrix run the converter at ff_hot in quarter bias had a bubble in
+   the COARSE pins at clocks 71 and 86, while the units, driven from the same
+   registered code, were right. A probe of that run with D, DR and the pins
+   saved showed why: the comparators fire as P2 falls, and the register that
+   holds D1 was clocked by P2, so D changed within the flip-flop's falling
+   edge. With P2's slow edge the new decision raced through the flip-flop, DR
+   held it through P1, and the pin register copied it as P1 rose. The coarse
+   register now takes P2E, which falls a delay before the comparators fire,
+   and the COARSE and FINE pin registers take P1E, which falls a buffer and a
+   decision before the fine code can change.
+
+Comparator bench's first mismatch decision
+   A one-slice offset bench (benches/comparator_offset.sp) was written for the
+   300-sample runs, because the full flash bench costs about 58 s a sample.
+   Against it, 6 of the full bench's 30 mismatch samples ended at -0.18 mV,
+   the value its search reaches when only the first decision is high. A probe
+   showed tap T9 about 20 mV low through the first P1, while the reference
+   was sampled, so the first decision saw +19.8 mV where +1.4 mV was due. The
+   30-sample sigma reads 4.56 mV with those samples and 5.10 mV without them;
+   the slice bench gives 4.56 mV over 30 and 4.70 mV over 300 samples at tt.
+   The full bench is not changed yet.
+
+Second-integrator rows moved with the residue amplifier
+   With the residue amplifier's bias raised by half (its settling at ss and
+   -40 C went from 0.75 % to 0.62 %), the ramp's second-integrator step error
+   at 16 MHz fell from 5.4 % to 3.6 % at ss_cold, because the residue
+   amplifier's sampling capacitors on V2 settle sooner.

@@ -77,9 +77,11 @@ keeps each finding, its severity, the fix, and the test or run that covers it.
      - serious
      - Time step scaled with the clock period, only codes and supply currents
        saved, start from the operating point with RESET_N low for two clocks,
-       a 12-step binary search for the comparator threshold.
-     - The converter prints ngspice's rusage; the README records it for both
-       speeds at tt, and CI prints its wall time.
+       a nine-step binary search for the comparator threshold, relative
+       tolerance 2e-3. Still open: a converter run costs 25 to 33 minutes of
+       CPU with the extracted first integrator.
+     - The converter prints ngspice's rusage; the README records it for every
+       corner and speed, and CI prints its wall time.
    * - DR8
      - The comparator offset budget sits at its limit, so the 30-sample row
        fails often.
@@ -92,10 +94,10 @@ keeps each finding, its severity, the fix, and the test or run that covers it.
      - minor
      - V2 within 3 mV at the residue sampling edge and moving under 1 mV before
        the coarse flash fires, at ss_hot, on 0.30 mW.
-     - integrator2_settling bench (make bench-integrator2_settling), schematic
-       at tt on commit 13d1d15: 0.31 mV at the sampling edge, but 4.3 mV of
-       movement before the coarse flash fires, which stays open. ss_hot and
-       ss_cold are not run yet.
+     - integrator2_settling row, V2 within 3 mV at the residue sampling edge
+       with the real flash as load, at every corner in both speeds (CI). The
+       movement before the coarse flash fires is gone, because the flash and
+       the residue amplifier both sample V2 as P2E falls.
    * - DR10
      - The residue settling window was 3.75 ns too long.
      - minor
@@ -122,7 +124,9 @@ keeps each finding, its severity, the fix, and the test or run that covers it.
      - serious
      - During a clear the input side of those capacitors goes to VCM, and
        returns to the input after the clear switches open.
-     - In integrator2 now; a release at +-0.75 DC is not run yet.
+     - make clear-release at tt: V2 is +0.297 V and -0.298 V on the first
+       clock after the release (U/2 = 0.300 V), and the loop converts from the
+       next clock (README).
    * - R3
      - The SNDR rows run with equal unit capacitors, so a broken rotation
        passes.
@@ -137,3 +141,151 @@ keeps each finding, its severity, the fix, and the test or run that covers it.
        change together.
      - The converter reads both at the same instant and checks them against
        the unit count of one sample (unit_count_errors).
+
+Review of the first cut
+-----------------------
+
+The first whole channel was reviewed clock by clock against the loop
+equations (cases FC1 to FC11), and the revised plan once more by reading (RP1
+to RP5). "Matrix run" below names the converter and converter_ramp runs at
+the four corners in both speeds on commit 55ec346 with the drawn first
+integrator extracted (`signoff sim signoff/ovadsm.toml converter
+converter_ramp --corner C`); "CI" names the rows that `.ci/run` judges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FC1
+     - The two-step quantizer did not work inside the loop: the coarse
+       comparators' kickback moved V2 by 170 mV while they decided, the fine
+       code sat at one value, and the quantizer error reached 0.60 of full
+       scale at ss_cold.
+     - serious
+     - Fixed. Each coarse comparator samples V2 on its own capacitors, takes
+       its reference as charge in P1 and fires as P2 falls, so no decision
+       disturbs V2. The fine flash fires as P1E falls.
+     - e2_max_lsb at most 1.5 on converter and converter_ramp at every corner
+       in both speeds (CI). Matrix run: 0.98 to 1.26 LSB.
+   * - FC2
+     - The second integrator stopped integrating at ss_cold (fitted
+       coefficients 0.21 and 0.065 against 0.25 and 0.25).
+     - serious
+     - Partly fixed. lvt gates in its switched and input paths, the
+       integrators' bias raised by half with the OTA's fold resistors cut to
+       two thirds (design notes).
+     - The fitted step errors at most 5 % and v2_settle_pct at most 2 % (CI).
+       Matrix run: met at tt and ff_hot in both speeds and in quarter bias at
+       every corner. At 16 MHz the ss corners still miss: step error 7.5 %
+       and settling 5.7 % at ss_cold, 5.1 % and 4.0 % at ss_hot (converter),
+       open in signoff/pending.
+   * - FC3
+     - The cascode bias drifted with temperature and put the input pair in
+       triode at ff_hot (loop gain 23.6 dB).
+     - serious
+     - Fixed. Folding nodes and PMOS cascode gates at the unit current times a
+       res_high_po resistor from replica branches, VCMI from a divider that
+       tracks the supply.
+     - ota_saturation (VCMI moved by -0.1, 0 and +0.1 V) and the loop-gain
+       rows at every corner (CI): least saturation margin 57.7 mV at ss_cold.
+   * - FC4
+     - Saturation was checked only at zero output.
+     - serious
+     - Fixed.
+     - ota_saturation holds the OTA cell at 0, +-0.25 and +-0.4 V of output,
+       residue_saturation the residue amplifier at 0 and +-0.4 V (CI).
+   * - FC5
+     - The integrators' output common mode sat 16 to 72 mV above VCM.
+     - serious
+     - Fixed. Load replica with a cascoded VBP branch; the CMFB node is preset
+       to VBP during a clear.
+     - cm_error_mv rows at most 10 mV for both integrators and the residue
+       amplifier at every corner (CI).
+   * - FC6
+     - Coarse thresholds depended on V2's common mode, one comparator of six
+       was tested, and a search at its limit still printed a figure.
+     - serious
+     - Fixed. The reference is subtracted as charge on each comparator's
+       capacitors, so the threshold is the tap difference.
+     - The comparator bench searches all six thresholds in the real flash
+       with the real ladder, fails a search at its limit, and prints
+       threshold_error_mv, at most 15 mV at every corner (CI): 3.3 mV at tt.
+       The 30-sample sigma row stays (CI).
+   * - FC7
+     - The unit count check gated nothing and its tests missed plates read in
+       P1, bubbles and reversed buses.
+     - serious
+     - Fixed.
+     - unit_count_errors at most 0 at every corner in both speeds (CI), and
+       the script's tests (make test). Matrix run: 0 everywhere except 2
+       clocks with a bubble in the COARSE pins at ff_hot in quarter bias.
+   * - FC8
+     - A loop bench printed a margin with no loop.
+     - serious
+     - Fixed. A margin counts only with a low-frequency loop gain above 20 dB
+       and one crossing, within 0 to 180 degrees.
+     - Planted fault tests/faults/integrator1_bias_open.patch must fail
+       integrator1_pm (CI).
+   * - FC9
+     - No block carried estimated wire loads.
+     - serious
+     - Fixed. Every block carries them; the drawn first integrator drops them
+       for its extraction.
+     - Extracted capacitance against the estimate in the design notes.
+   * - FC10
+     - The residue amplifier could not be simulated with mismatch.
+     - serious
+     - Fixed. Device sizes inside the bins that the mismatch model accepts.
+     - make residue-mismatch (residue bench at tt with mismatch samples).
+   * - FC11
+     - Minor findings: the parked unit, the residue bench's source, passing
+       values after an aborted analysis, P1 against P1B, the fine flash's
+       firing edge, benches that probe devices by name, and the top listed
+       as a cell.
+     - minor
+     - The parked unit goes to VCM on both sides through lvt gates. The
+       residue bench drives V2 from the second integrator with residues near
+       +-0.4 V. Every bench starts its figures at a failing value. The fine
+       flash fires as P1E falls. Device probes stay in ota_saturation, which
+       runs the OTA cell on its schematic. The converter decks include the
+       channel instead of listing it, so the drawn block is simulated
+       extracted. P1 still trails P1B by one clkinv_4 delay, which is left
+       as it is.
+     - The benches and configuration (CI).
+   * - RP1
+     - The revised flash's sampling capacitors broke the second integrator's
+       settling.
+     - serious
+     - The second integrator has a doubled OTA cell and the raised bias, with
+       the flash and the residue amplifier as load.
+     - integrator2_settling (V2 within 3 mV at the residue sampling edge) at
+       every corner in both speeds, with the real flash (CI).
+   * - RP2
+     - Step-coefficient rows would read incomplete settling as a step error.
+     - serious
+     - Fixed. The fit carries the previous step as a regressor and prints
+       v2_settle_pct on its own.
+     - Script tests with a V2 left 5 % short (make test); rows in CI.
+   * - RP3
+     - A quarter-scale DC input exercises two of the six thresholds.
+     - serious
+     - Fixed. converter_ramp runs 44 clocks across every threshold.
+     - converter_ramp rows at every corner in both speeds (CI).
+   * - RP4
+     - CI could not stay within its time.
+     - serious
+     - Relative tolerance 2e-3 in the converter decks and nine-step comparator
+       searches. Still open: a converter run costs 25 to 28 minutes of CPU.
+     - CI prints its wall time; the README records ngspice's rusage.
+   * - RP5
+     - Reference subtraction at the start of P1 would shrink the residue
+       window, and a unit's spread is that of two capacitors.
+     - minor
+     - The flash takes its reference in P1 and tracks V2 in P2. The model
+       that draws both capacitors of each unit is not built yet.
+     - residue_settling rows (CI).
