@@ -22,24 +22,24 @@ build/xschem/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
 # Run one bench at one corner, for example make bench-comparator CORNER=ss_cold
-bench-%: netlists
+bench-%: netlists layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-converter: netlists
+converter: netlists layout
 	signoff sim $(CONFIG) converter --corner tt
 
 # Run the channel on its ramp across every coarse threshold
-converter-ramp: netlists
+converter-ramp: netlists layout
 	signoff sim $(CONFIG) converter_ramp --corner $(CORNER)
 
 # Release the channel from a clear with a DC input at +0.75 and -0.75 of full scale
-clear-release: netlists
+clear-release: netlists layout
 	signoff sim $(CONFIG) converter_clear --corner $(CORNER) --at level=0.75,-0.75
 
 test:
 	tclsh tests/run.tcl
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 clean:

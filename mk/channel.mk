@@ -6,9 +6,9 @@ CROSSING_BENCHES := ota_saturation integrator1_loop integrator2_loop residue_loo
 .PHONY: crossings converter-mismatch
 
 # Run each block's shortest bench at the crossings, both bias modes
-crossings: netlists
+crossings: netlists layout
 	signoff sim mk/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --at lowpower=0,1 --out build/signoff/crossings
 
 # Run the converter at tt with the kit's mismatch at three fixed seeds
-converter-mismatch: netlists
+converter-mismatch: netlists layout
 	signoff sim mk/mismatch.toml converter --corner tt --out build/signoff/mismatch

@@ -167,8 +167,7 @@ sharing the 8 cores in the matrix run:
 | ss_cold | 1,921 s | 18,946 | 2,004 s | 20,500 |
 | ff_hot | 1,484 s | 17,369 | 1,535 s | 18,155 |
 
-This misses the 12-minute
-aim of DR7, which stays open.
+This misses the 12-minute aim of DR7, which stays open.
 
 ## Tools you need
 
@@ -176,7 +175,8 @@ The project needs the sign-off command `signoff`, which judges every row of the
 specification from the project's own benches at every corner. Only a run whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending, which CI prints. It also needs the
-SKY130 kit in `$PDK_ROOT`, ngspice, xschem and Tcl 8.6.
+SKY130 kit in `$PDK_ROOT`, ngspice, xschem, Magic (for the drawn first
+integrator) and Tcl 8.6.
 
 ## Commands
 
@@ -190,6 +190,8 @@ Run the tests of the project's own scripts (CI calls this):
     make test
 
 Other targets: `make netlists` writes the xschem netlists into build/xschem,
+`make layout` draws the first integrator into build/layout (`make layout-png`
+redraws doc/integrator1_layout.png),
 `make bench-NAME CORNER=ss_cold` runs one bench at one corner, and
 `make signoff` runs the whole sign-off.
 
