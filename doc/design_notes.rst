@@ -296,7 +296,10 @@ COARSE pins took a race at ff and 105 C
    held it through P1, and the pin register copied it as P1 rose. The coarse
    register now takes P2E, which falls a delay before the comparators fire,
    and the COARSE and FINE pin registers take P1E, which falls a buffer and a
-   decision before the fine code can change.
+   decision before the fine code can change. The 128-clock converter at
+   ff_hot in quarter bias then gives no bubble, but the CI run of 77bbfb3
+   still shows one on the ramp there (clock 33), so the race is not fully
+   gone and stays open.
 
 Comparator bench's first mismatch decision
    A one-slice offset bench (benches/comparator_offset.sp) was written for the

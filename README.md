@@ -44,7 +44,9 @@ named below:
   the converter at tt and at ff_hot in quarter bias and of the ramp at ss_cold
   and ss_hot at 16 MHz on the final circuit give 0 unit-count errors
   everywhere and second-integrator step errors of 3.6 % and 3.9 % on the
-  ramp, with v2 settle 4.1 % and 3.4 %.
+  ramp, with v2 settle 4.1 % and 3.4 %. The CI run of 77bbfb3 still shows
+  one clock with a bubble in the pins and a second-integrator step error of
+  6.4 % on the ramp at ff_hot in quarter bias, both open.
 - benches: `signoff sim signoff/ovadsm.toml BENCHES --corner
   tt,ss_hot,ss_cold,ff_hot --samples 0` on the same commit; the residue
   amplifier's rows were rerun at ff_hot and ss_cold after its bias was raised.
