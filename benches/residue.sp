@@ -310,7 +310,7 @@ end
 * output before P1 (the shorted output) to the final value. The final value is moved by four
 * times any difference of the sampled V2 between the two runs. A case whose step is under
 * 0.1 V is printed but not counted, because its percentage would show offset rather than
-* settling; the bench fails unless six of the ten cases count.
+* settling; the bench fails unless eight of the ten cases count.
 let settle_pct = 0
 let counted = 0
 let k = 1
@@ -332,7 +332,7 @@ foreach c $cases
   end
   let k = k + 1
 end
-if counted < 6
+if counted < 8
   echo "only $&counted cases had a step of 0.1 V or more"
   let bad = $failed + 1
   set failed = "$&bad"

@@ -317,3 +317,16 @@ Second-integrator rows moved with the residue amplifier
    -40 C went from 0.75 % to 0.62 %), the ramp's second-integrator step error
    at 16 MHz fell from 5.4 % to 3.6 % at ss_cold, because the residue
    amplifier's sampling capacitors on V2 settle sooner.
+
+Integration-step bench fed a fixed current
+   The first integrator's own step bench fed IBIAS from a fixed 20 uA, then
+   30 uA, source. With 30 uA the extracted block gave 101 % at ss_cold,
+   because the OTA's fold drop is the bench current times res_high_po and the
+   real constant-gm bias gives only 16.5 uA there. The bench now takes the
+   bias block's current at each corner from the configuration's corner
+   parameters, which gives 1.10 % at ss_cold (`signoff run
+   signoff/integrator1.toml`).
+
+Residue bench's case count
+   A helper's uncommitted edit had lowered the residue bench's sanity gate
+   from eight to six counted cases of ten. It is restored to eight.

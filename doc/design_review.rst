@@ -145,7 +145,7 @@ keeps each finding, its severity, the fix, and the test or run that covers it.
 Review of the first cut
 -----------------------
 
-The first whole channel was reviewed clock by clock against the loop
+The first whole channel was read clock by clock against the loop
 equations (cases FC1 to FC11), and the revised plan once more by reading (RP1
 to RP5). "Matrix run" below names the converter and converter_ramp runs at
 the four corners in both speeds on commit 55ec346 with the drawn first
