@@ -6,12 +6,24 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/ovadsm.toml
 CORNER ?= tt
 
-.PHONY: all netlists converter converter-ramp clear-release test signoff clean
+RTL := rtl/ovadsm_logic.sv rtl/ovadsm_logic_cosim.sv
+
+.PHONY: all build cosim netlists converter converter-ramp clear-release test signoff clean
 .NOTPARALLEL:
 
-all: netlists
+all: build
+
+# Everything that a simulation of the channel needs
+build: netlists layout cosim
 
 netlists: $(NETLISTS)
+
+# Compile the logic for ngspice's d_cosim
+cosim: build/cosim/ovadsm_logic.vvp
+
+build/cosim/ovadsm_logic.vvp: $(RTL)
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $(RTL)
 
 # Netlist one cell at a time, because xschem runs started in the same second can fail.
 build/xschem/%.spice: cells/%.sch
@@ -22,24 +34,24 @@ build/xschem/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
 # Run one bench at one corner, for example make bench-comparator CORNER=ss_cold
-bench-%: netlists layout
+bench-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-converter: netlists layout
+converter: build
 	signoff sim $(CONFIG) converter --corner tt
 
 # Run the channel on its ramp across every coarse threshold
-converter-ramp: netlists layout
+converter-ramp: build
 	signoff sim $(CONFIG) converter_ramp --corner $(CORNER)
 
 # Release the channel from a clear with a DC input at +0.75 and -0.75 of full scale
-clear-release: netlists layout
+clear-release: build
 	signoff sim $(CONFIG) converter_clear --corner $(CORNER) --at level=0.75,-0.75
 
 test:
 	tclsh tests/run.tcl
 
-signoff: netlists layout
+signoff: build
 	signoff run $(CONFIG)
 
 clean:

@@ -27,7 +27,10 @@ vlp lowpower 0 {lowpower * vdd}
 
 .include $ROOT/blocks/ovadsm.spice
 xdut inp inn vrefp vrefn vcm clk lowpower reset_n
-+ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 vdd 0 ovadsm
++ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2
++ y0 y1 y2 y3 y4 overload
++ data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14
++ data15 data16 valid vdd 0 ovadsm
 
 * KLU, and a largest step of a fortieth of the clock so both speeds cost alike. A relative
 * tolerance of 2e-3 saves a fifth of the CPU and gives the same codes.
@@ -37,7 +40,7 @@ xdut inp inn vrefp vrefn vcm clk lowpower reset_n
 .control
 set num_threads=1
 save i(vdd) i(vrefp) i(vrefn) i(vcm) v(vdd_s) v(vrefp_s) v(vrefn_s) v(vcm_s)
-+ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 inp inn
++ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 inp inn y0 y1 y2 y3 y4 overload
 + xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.rp xdut.rn xdut.p1e xdut.p2e
 + xdut.xint1.bp0 xdut.xint1.bp1 xdut.xint1.bp2 xdut.xint1.bp3 xdut.xint1.bp4 xdut.xint1.bp5 xdut.xint1.bp6 xdut.xint1.bp7 xdut.xint1.bp8 xdut.xint1.bp9 xdut.xint1.bp10 xdut.xint1.bp11 xdut.xint1.bp12 xdut.xint1.bp13 xdut.xint1.bp14
 run
@@ -82,5 +85,5 @@ let unit14 = v(xdut.xint1.bp14)
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 v1 v2 r u p1e p2e
-+ unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7 unit8 unit9 unit10 unit11 unit12 unit13 unit14
++ y0 y1 y2 y3 y4 overload unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7 unit8 unit9 unit10 unit11 unit12 unit13 unit14
 .endc

@@ -9,19 +9,61 @@
 * fall before P1 and P2 for bottom-plate sampling, B marks the complement.
 
 .subckt ovadsm INP INN VREFP VREFN VCM CLK LOWPOWER RESET_N
-+ COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5 FINE0 FINE1 FINE2 VDD VSS
++ COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5 FINE0 FINE1 FINE2
++ Y0 Y1 Y2 Y3 Y4 OVERLOAD
++ DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DATA8 DATA9 DATA10 DATA11 DATA12 DATA13 DATA14
++ DATA15 DATA16 VALID VDD VSS
 
 * clock and bias
 xclock CLK P1 P1B P1E P1EB P2 P2B P2E P2EB VDD VSS clock_generator
 xbias LOWPOWER IB_INT1 IB_INT2 IB_RES VCMI VDD VSS bias
 xladder VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VSS reference_ladder
 
-* clear from RESET_N
-xclr_inv RESET_N VSS VSS VDD VDD CLR sky130_fd_sc_hd__inv_2
-xclr_buf CLR VSS VSS VDD VDD CLRB sky130_fd_sc_hd__inv_2
+* clear from RESET_N, or from the overload detector
+xclr_inv RESET_N VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_2
+xclr_nor RSTB OVLCLR VSS VSS VDD VDD CLRB sky130_fd_sc_hd__nor2_2
+xclr_buf CLRB VSS VSS VDD VDD CLR sky130_fd_sc_hd__inv_2
 
-* unit drivers, fixed unit map: pairs from the registered coarse code, three fine units
-xdrv P2 P2B DR0 DR0 DR1 DR1 DR2 DR2 DR3 DR3 DR4 DR4 DR5 DR5 F0 F1 F2
+* Logic: rotation, overload detector, output code and decimator, clocked by P1. The RTL
+* runs in Icarus through d_cosim. Its clock-to-output delay (0.6 ns) and the bridges'
+* edges (0.1 ns) are those of a dfrtp_1 and a buf_2 in the kit's slow Liberty, and the
+* selects reach the unit drivers through the kit's buffers.
+alogic_in [P1 RESET_N DR5 DR4 DR3 DR2 DR1 DR0 F2 F1 F0]
++ [dp1 dreset dc5 dc4 dc3 dc2 dc1 dc0 df2 df1 df0] logic_in
+alogic [dp1 dreset dc5 dc4 dc3 dc2 dc1 dc0 df2 df1 df0]
++ [ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
++ dclear doverload dvalid dy4 dy3 dy2 dy1 dy0
++ dd16 dd15 dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] logic
+alogic_out [ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0 dclear]
++ [SR14 SR13 SR12 SR11 SR10 SR9 SR8 SR7 SR6 SR5 SR4 SR3 SR2 SR1 SR0 OVLCLR] logic_out
+alogic_pins [doverload dvalid dy4 dy3 dy2 dy1 dy0
++ dd16 dd15 dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
++ [OVERLOAD VALID Y4 Y3 Y2 Y1 Y0
++ DATA16 DATA15 DATA14 DATA13 DATA12 DATA11 DATA10 DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3
++ DATA2 DATA1 DATA0] logic_out
+.model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ovadsm_logic.vvp"] delay=0.6n
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* unit selects, strength 2 for the two switch drivers of each unit
+xsel0 SR0 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__buf_2
+xsel1 SR1 VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__buf_2
+xsel2 SR2 VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__buf_2
+xsel3 SR3 VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__buf_2
+xsel4 SR4 VSS VSS VDD VDD SEL4 sky130_fd_sc_hd__buf_2
+xsel5 SR5 VSS VSS VDD VDD SEL5 sky130_fd_sc_hd__buf_2
+xsel6 SR6 VSS VSS VDD VDD SEL6 sky130_fd_sc_hd__buf_2
+xsel7 SR7 VSS VSS VDD VDD SEL7 sky130_fd_sc_hd__buf_2
+xsel8 SR8 VSS VSS VDD VDD SEL8 sky130_fd_sc_hd__buf_2
+xsel9 SR9 VSS VSS VDD VDD SEL9 sky130_fd_sc_hd__buf_2
+xsel10 SR10 VSS VSS VDD VDD SEL10 sky130_fd_sc_hd__buf_2
+xsel11 SR11 VSS VSS VDD VDD SEL11 sky130_fd_sc_hd__buf_2
+xsel12 SR12 VSS VSS VDD VDD SEL12 sky130_fd_sc_hd__buf_2
+xsel13 SR13 VSS VSS VDD VDD SEL13 sky130_fd_sc_hd__buf_2
+xsel14 SR14 VSS VSS VDD VDD SEL14 sky130_fd_sc_hd__buf_2
+
+* unit drivers, each unit at VREFP in P2 while its select is high
+xdrv P2 P2B SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14
 + PHB0 PHB1 PHB2 PHB3 PHB4 PHB5 PHB6 PHB7 PHB8 PHB9 PHB10 PHB11 PHB12 PHB13 PHB14
 + PL0 PL1 PL2 PL3 PL4 PL5 PL6 PL7 PL8 PL9 PL10 PL11 PL12 PL13 PL14
 + NL0 NL1 NL2 NL3 NL4 NL5 NL6 NL7 NL8 NL9 NL10 NL11 NL12 NL13 NL14

@@ -5,7 +5,8 @@
 module ovadsm_logic #(
     parameter int OVERLOAD_CLOCKS = 4,
     parameter int CLEAR_CLOCKS = 2,
-    parameter int FLAG_CLOCKS = 16
+    parameter int BLANK_CLOCKS = 16,
+    parameter int FLAG_CLOCKS = 24
 ) (
     input  logic        clk,
     input  logic        reset_n,
@@ -44,6 +45,7 @@ module ovadsm_logic #(
     overload_detector #(
         .OVERLOAD_CLOCKS(OVERLOAD_CLOCKS),
         .CLEAR_CLOCKS(CLEAR_CLOCKS),
+        .BLANK_CLOCKS(BLANK_CLOCKS),
         .FLAG_CLOCKS(FLAG_CLOCKS)
     ) overload_detector (
         .clk(clk),
@@ -99,11 +101,16 @@ endmodule
 
 // Overload: the whole code at +15/16 or -15/16 for OVERLOAD_CLOCKS clocks in a row clears
 // both integrators for CLEAR_CLOCKS clocks and raises the flag for FLAG_CLOCKS clocks.
-// Inside the stable range (13/16 of full scale) the code never stays at an end that long.
+// Inside the stable range (13/16 of full scale) the code never stays at an end that long,
+// except while the loop restarts: a clear leaves V2 at zero, so the first step after it
+// takes the whole input and a DC input above about 0.6 of full scale holds the code at
+// an end for up to ten clocks. The detector therefore ignores the BLANK_CLOCKS clocks
+// that follow a reset or a clear.
 module overload_detector #(
     parameter int OVERLOAD_CLOCKS = 4,
     parameter int CLEAR_CLOCKS = 2,
-    parameter int FLAG_CLOCKS = 16
+    parameter int BLANK_CLOCKS = 16,
+    parameter int FLAG_CLOCKS = 24
 ) (
     input  logic       clk,
     input  logic       reset_n,
@@ -114,6 +121,7 @@ module overload_detector #(
 
     logic       at_top, at_bottom, last_top;
     logic [2:0] run;
+    logic [5:0] quiet_left;
     logic [1:0] clear_left;
     logic [4:0] flag_left;
     logic       trip;
@@ -126,7 +134,7 @@ module overload_detector #(
         if (!reset_n) begin
             run <= 3'd0;
             last_top <= 1'b0;
-        end else if (trip || !(at_top || at_bottom)) begin
+        end else if (trip || quiet_left != 0 || !(at_top || at_bottom)) begin
             run <= 3'd0;
         end else begin
             run <= (run != 0 && last_top == at_top) ? run + 3'd1 : 3'd1;
@@ -134,15 +142,17 @@ module overload_detector #(
         end
     end
 
-    assign trip = (at_top || at_bottom) && last_top == at_top
+    assign trip = quiet_left == 0 && (at_top || at_bottom) && last_top == at_top
                   && run == 3'(OVERLOAD_CLOCKS - 1);
 
-    // Hold the clear and the flag
+    // Hold the clear, the flag and the quiet time after them
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
+            quiet_left <= 6'(BLANK_CLOCKS);
             clear_left <= 2'd0;
             flag_left <= 5'd0;
         end else begin
+            quiet_left <= trip ? 6'(CLEAR_CLOCKS + BLANK_CLOCKS) : (quiet_left != 0 ? quiet_left - 6'd1 : 6'd0);
             clear_left <= trip ? 2'(CLEAR_CLOCKS) : (clear_left != 0 ? clear_left - 2'd1 : 2'd0);
             flag_left <= trip ? 5'(FLAG_CLOCKS) : (flag_left != 0 ? flag_left - 5'd1 : 5'd0);
         end

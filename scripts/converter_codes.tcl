@@ -201,7 +201,13 @@ for {set clock $first} {$clock <= $last + 1} {incr clock} {
     set end [lindex $p2_ends $clock]
     set plates [sample [expr {$end - 50e-12}]]
     set high 0
-    for {set unit 0} {$unit < 15} {incr unit} {incr high [bit $plates unit$unit]}
+    set selected($clock) {}
+    for {set unit 0} {$unit < 15} {incr unit} {
+        if {[bit $plates unit$unit]} {
+            incr high
+            lappend selected($clock) $unit
+        }
+    }
     set units($clock) [expr {(2.0 * $high - 15) / 16}]
     set v1($clock) [value $plates v1]
     set v2($clock) [value $plates v2]
@@ -240,6 +246,48 @@ for {set clock $first} {$clock <= $last + 1} {incr clock} {
         set magnitude [expr {abs([set ${name}($clock)])}]
         if {$magnitude > [set ${name}_peak]} {set ${name}_peak $magnitude}
     }
+}
+
+# Rotation: the units at VREFP are the run, modulo 15, that starts where the previous
+# clock's run ended. The first clock with a partial run fixes the pointer.
+proc run_of {start count} {
+    set units {}
+    for {set k 0} {$k < $count} {incr k} {lappend units [expr {($start + $k) % 15}]}
+    return [lsort -integer $units]
+}
+proc run_start {units} {
+    set count [llength $units]
+    for {set start 0} {$start < 15} {incr start} {
+        if {[run_of $start $count] eq $units} {return $start}
+    }
+    return -1
+}
+set rotation_errors 0
+set pointer -1
+for {set clock $first} {$clock <= $last + 1} {incr clock} {
+    set chosen $selected($clock)
+    set count [llength $chosen]
+    if {$pointer < 0} {
+        if {$count == 0 || $count == 15} continue
+        set pointer [run_start $chosen]
+        if {$pointer < 0} {
+            incr rotation_errors
+            if {$rotation_errors <= 5} {puts "converter_codes: clock $clock selects units {$chosen}, not a run"}
+            continue
+        }
+    } elseif {[run_of $pointer $count] ne $chosen} {
+        incr rotation_errors
+        if {$rotation_errors <= 5} {
+            puts "converter_codes: clock $clock selects units {$chosen}, the rotation asks for {[run_of $pointer $count]}"
+        }
+        set pointer [run_start $chosen]
+        if {$pointer < 0} continue
+    }
+    set pointer [expr {($pointer + $count) % 15}]
+}
+if {$pointer < 0} {
+    puts "converter_codes: no clock selects a partial run, so the rotation cannot be checked"
+    set rotation_errors 1000
 }
 
 # Quantizer error: the code applied one clock later against V2 in units of the reference half
@@ -314,6 +362,7 @@ if {${-input} ne "none"} {
     puts "error_pct = [format %.4f [expr {abs($mean - ${-input}) * 100.0}]]"
 }
 puts "unit_count_errors = $unit_errors"
+puts "rotation_errors = $rotation_errors"
 puts "e2_max_lsb = [format %.4f $e2_max]"
 puts "fine_end_clocks = $fine_ends"
 puts "integrator1_step_error_pct = [format %.4f $step1_error]"

@@ -59,13 +59,23 @@ proc loop {inputs args} {
 # from the P1 edge that follows it. Options: pins maps a clock to a pin row.
 proc write_codes {path clocks args} {
     global period vdd vcm reference
-    set options [dict merge {pins {} columns {}} $args]
+    set options [dict merge {pins {} columns {} rotation 15} $args]
     set names {coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 v1 v2 u p1e p2e}
     for {set unit 0} {$unit < 15} {incr unit} {lappend names unit$unit}
     if {[llength [dict get $options columns]]} {set names [dict get $options columns]}
     set stream [open $path w]
     puts $stream "time [join $names { }]"
     set count [llength $clocks]
+
+    # start each clock's run where the last one ended, modulo the rotation option
+    # (15 for the rotation, 16 for a pointer that wraps late, 0 for a fixed map)
+    set wrap [dict get $options rotation]
+    set starts {}
+    set pointer 0
+    foreach record $clocks {
+        lappend starts $pointer
+        if {$wrap > 0} {set pointer [expr {($pointer + ([lindex $record 3] + 15) / 2) % $wrap}]}
+    }
     set step 0.5e-9
     set stop [expr {$period / 2 + ($count + 2) * $period}]
     for {set time 0.0} {$time < $stop} {set time [expr {$time + $step}]} {
@@ -102,11 +112,13 @@ proc write_codes {path clocks args} {
         dict set values p1e [expr {$p1e ? $vdd : 0.0}]
         dict set values p2e [expr {$p2e ? $vdd : 0.0}]
         set high [expr {($code + 15) / 2}]
+        set start [lindex $starts [expr {max(0, min($count - 1, $driven))}]]
         for {set unit 0} {$unit < 15} {incr unit} {
             if {$in_p1 || !$settled} {
                 dict set values unit$unit [expr {$vcm + $input_now * $reference / 2}]
             } else {
-                dict set values unit$unit [expr {$unit < $high ? 1.3 : 0.5}]
+                set offset [expr {($unit - $start + 15) % 15}]
+                dict set values unit$unit [expr {$offset < $high ? 1.3 : 0.5}]
             }
         }
         set row [list [format %.6e $time]]
@@ -156,12 +168,24 @@ write_codes $path $ideal
 lassign [run_codes $path] status figures output
 check "ideal loop averages 0.25" {$status == 0 && abs([figure $figures y_mean] - 0.25) < 0.01} $output
 check "ideal loop has no unit count error" {$status == 0 && [figure $figures unit_count_errors] == 0} $output
+check "ideal loop rotates its units without error" {$status == 0 && [figure $figures rotation_errors] == 0} $output
 check "ideal loop keeps the quantizer error within one step" {$status == 0 && [figure $figures e2_max_lsb] <= 1.0001} $output
 check "ideal loop fits both integrators to the plan" {$status == 0 && [figure $figures integrator1_step_error_pct] < 0.01 && [figure $figures integrator2_step_error_pct] < 0.01} $output
 check "ideal loop settles" {$status == 0 && [figure $figures v2_settle_pct] < 0.01} $output
 set ends 0
 foreach record [lrange $ideal 2 129] {if {[lindex $record 2] in {0 3}} {incr ends}}
 check "fine end codes are counted" {$status == 0 && [figure $figures fine_end_clocks] == $ends} "expected $ends: $output"
+
+# Rotation faults: a fixed unit map and a pointer that wraps at 16
+puts "running the ideal loop with a fixed unit map and with a pointer that wraps at 16"
+set path [file join $scratch fixed.txt]
+write_codes $path $ideal rotation 0
+lassign [run_codes $path] status figures output
+check "a fixed unit map is a rotation error" {$status == 0 && [figure $figures rotation_errors] > 100 && [figure $figures unit_count_errors] == 0} $output
+set path [file join $scratch wrap16.txt]
+write_codes $path $ideal rotation 16
+lassign [run_codes $path] status figures output
+check "a pointer that wraps at 16 is a rotation error" {$status == 0 && [figure $figures rotation_errors] > 0} $output
 
 # Known answer: a ramp across every threshold
 puts "running the ideal loop on a ramp"
