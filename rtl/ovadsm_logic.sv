@@ -23,11 +23,15 @@ module ovadsm_logic #(
     logic [3:0] count;
 
     // Count units at VREFP: two for each coarse step, one for each fine step
-    always_comb begin
-        count = 4'd0;
-        for (int i = 0; i < 6; i++) count = count + {2'b00, coarse[i], 1'b0};
-        for (int i = 0; i < 3; i++) count = count + {3'b000, fine[i]};
-    end
+    function automatic logic [3:0] units_high(input logic [5:0] coarse_code, input logic [2:0] fine_code);
+        logic [3:0] total;
+        total = 4'd0;
+        for (int i = 0; i < 6; i++) total = total + {2'b00, coarse_code[i], 1'b0};
+        for (int i = 0; i < 3; i++) total = total + {3'b000, fine_code[i]};
+        return total;
+    endfunction
+
+    assign count = units_high(coarse, fine);
 
     rotation rotation (
         .clk(clk),
@@ -80,12 +84,10 @@ module rotation (
     logic [3:0] pointer;
     logic [4:0] next;
 
-    always_comb begin
-        for (int k = 0; k < 15; k++) begin
-            logic [4:0] offset;
-            offset = (k >= pointer) ? 5'(k - pointer) : 5'(k + 15 - pointer);
-            unit_select[k] = offset < {1'b0, count};
-        end
+    for (genvar k = 0; k < 15; k++) begin : select
+        logic [4:0] offset;
+        assign offset = (k >= pointer) ? 5'(k - pointer) : 5'(k + 15 - pointer);
+        assign unit_select[k] = offset < {1'b0, count};
     end
 
     // Step the pointer by the whole code, modulo 15
