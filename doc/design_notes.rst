@@ -330,3 +330,14 @@ Integration-step bench fed a fixed current
 Residue bench's case count
    A helper's uncommitted edit had lowered the residue bench's sanity gate
    from eight to six counted cases of ten. It is restored to eight.
+
+Unit select missed its time at the slow corner
+   The first rotation took count from the codes through adders and compared it
+   with each unit's offset from the pointer. After routing, the path from
+   COARSE to UNIT_SELECT took 6.8 ns at ss, 100 C and 1.60 V, and missed the
+   40 ns after CLK by 2.05 ns (`make flow`). Each unit is now an AND-OR of
+   the decoded pointer and the levels of the codes, with the fine levels in the
+   last gate, and the coarse levels come from its two halves of three bits
+   through OR, majority and AND gates. The select is the same for every code
+   and pointer, bubbles included (all 512 codes at all 15 pointers were
+   compared in Icarus), and the routed slack at the slow corner is positive.

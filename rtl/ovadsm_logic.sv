@@ -31,6 +31,8 @@ module ovadsm_logic #(
     rotation rotation (
         .clk(clk),
         .reset_n(reset_n),
+        .coarse(coarse),
+        .fine(fine),
         .count(count),
         .unit_select(unit_select)
     );
@@ -67,24 +69,70 @@ endmodule
 // Data-weighted averaging of the 15 feedback units. The units at VREFP in a clock are the
 // run of count units that starts at the pointer, modulo 15; the pointer then steps past it.
 // The select is combinational, so the coarse units follow the registered D1 at the start
-// of P2 and the fine units follow the fine latches, one gate behind.
+// of P2 and the fine units follow the fine latches. The codes arrive about 34 ns after CLK
+// and the units must switch within a few ns, so the select is not taken from count through
+// an adder and comparators. Each unit is instead an AND-OR of the decoded pointer and the
+// levels of the codes, and the fine levels enter only the last AND-OR.
 module rotation (
     input  logic        clk,
     input  logic        reset_n,
+    input  logic [5:0]  coarse,
+    input  logic [2:0]  fine,
     input  logic [3:0]  count,
     output logic [14:0] unit_select
 );
 
-    logic [3:0] pointer;
-    logic [4:0] next;
+    logic [3:0]  pointer;
+    logic [4:0]  next;
+    logic [14:0] start;
+    logic [3:0]  low_level, high_level, fine_level;
+    logic [8:0]  coarse_level;
+    logic [14:0] whole, fine_one, fine_two, fine_three;
+
+    // Decode the pointer
+    always_comb
+        for (int k = 0; k < 15; k++) start[k] = pointer == 4'(k);
+
+    // Levels of the codes by their count of ones, so that a bubble selects as many units as
+    // count. The coarse code is taken as two halves of three bits, to keep adders off the path.
+    function automatic logic [3:0] levels(input logic [2:0] bits);
+        return {&bits, (bits[0] & bits[1]) | (bits[0] & bits[2]) | (bits[1] & bits[2]), |bits, 1'b1};
+    endfunction
+
+    assign low_level = levels(coarse[2:0]);
+    assign high_level = levels(coarse[5:3]);
+    assign fine_level = levels(fine);
 
     always_comb begin
+        coarse_level = '0;
+        for (int i = 0; i < 4; i++)
+            for (int j = 0; j < 4; j++) coarse_level[i + j] = coarse_level[i + j] | (low_level[i] & high_level[j]);
+    end
+
+    // Unit k sits at offset o = k - pointer, modulo 15, and is selected when 2 C + F > o.
+    // For o = 2m that holds when C > m, or C = m and F > 0, or C = m - 1 and F = 3;
+    // for o = 2m + 1 when C > m, or C = m and F > 1.
+    always_comb begin
         for (int k = 0; k < 15; k++) begin
-            logic [4:0] offset;
-            offset = (k >= pointer) ? 5'(k - pointer) : 5'(k + 15 - pointer);
-            unit_select[k] = offset < {1'b0, count};
+            whole[k] = 1'b0;
+            fine_one[k] = 1'b0;
+            fine_two[k] = 1'b0;
+            fine_three[k] = 1'b0;
+            for (int o = 0; o < 15; o++) begin
+                whole[k] = whole[k] | (start[(k + 15 - o) % 15] & coarse_level[o / 2 + 1]);
+                if (o % 2 == 0) begin
+                    fine_one[k] = fine_one[k] | (start[(k + 15 - o) % 15] & coarse_level[o / 2]);
+                    fine_three[k] = fine_three[k]
+                        | (start[(k + 15 - o) % 15] & (o == 0 ? 1'b1 : coarse_level[o / 2 - 1]));
+                end else begin
+                    fine_two[k] = fine_two[k] | (start[(k + 15 - o) % 15] & coarse_level[o / 2]);
+                end
+            end
         end
     end
+
+    assign unit_select = whole | (fine_one & {15{fine_level[1]}}) | (fine_two & {15{fine_level[2]}})
+                         | (fine_three & {15{fine_level[3]}});
 
     // Step the pointer by the whole code, modulo 15
     assign next = {1'b0, pointer} + {1'b0, count};

@@ -178,7 +178,8 @@ specification from the project's own benches at every corner. Only a run whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending, which CI prints. It also needs the
 SKY130 kit in `$PDK_ROOT`, ngspice, xschem, Magic (for the drawn first
-integrator) and Tcl 8.6.
+integrator) and Tcl 8.6. The channel logic needs Icarus Verilog, Yosys with
+read_slang, OpenROAD, OpenSTA and OpenROAD-flow-scripts in `$FLOW_HOME`.
 
 ## Commands
 
@@ -186,6 +187,21 @@ Run the whole channel for 128 clocks at tt in both speeds and print its
 figures:
 
     make converter
+
+Run the logic's testbench and reset test in Icarus and print `failures` and
+`reset_unknowns`:
+
+    make logic
+
+Place and route the logic in the stock OpenROAD flow (sky130hd, one thread,
+work folder build/flow) and print the slack at the slow and fast corners with a
+5 % derate and the detailed router's violations:
+
+    make flow
+
+The flow's constraints are in flow/constraint.sdc. COARSE and FINE settle 34
+and 35 ns after CLK rises, UNIT_SELECT must settle 40 ns after it, and the
+registered outputs half a clock after it.
 
 Run the tests of the project's own scripts (CI calls this):
 
@@ -204,7 +220,9 @@ redraws doc/integrator1_layout.png),
 | cells/ | xschem leaf cells: OTAs, StrongARM comparator, bias, ladder, switches, clock driver |
 | blocks/ | SPICE blocks above them, one a file; blocks/ovadsm.spice is the top |
 | benches/ | ngspice benches, one for each figure that signoff judges |
-| scripts/ | the converter's code check (Tcl), run after each converter deck |
-| tests/ | tests of the scripts, their cases, and planted faults |
+| rtl/ | the channel logic in SystemVerilog: rotation, overload detector, output code and decimator |
+| flow/ | the logic's OpenROAD flow configuration, constraints and sign-off timing script |
+| scripts/ | the converter's code check and the logic bench's runner (Tcl) |
+| tests/ | tests of the scripts, the logic's testbenches (tests/logic), their cases, and planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design review and design notes |
