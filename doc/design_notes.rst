@@ -340,4 +340,5 @@ Unit select missed its time at the slow corner
    last gate, and the coarse levels come from its two halves of three bits
    through OR, majority and AND gates. The select is the same for every code
    and pointer, bubbles included (all 512 codes at all 15 pointers were
-   compared in Icarus), and the routed slack at the slow corner is positive.
+   compared in Icarus), and the routed setup slack at the slow corner is
+   0.32 ns (`signoff sim signoff/ovadsm.toml flow`).

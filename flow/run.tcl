@@ -45,10 +45,17 @@ foreach file [list $results/6_final.v $results/6_final.spef $reports/5_route_drc
     if {![file exists $file]} { fail "$file is missing" }
 }
 
-# Violations left by the detailed router
+# Violations left by the detailed router, from its report and from the last count in its log
 set report [open $reports/5_route_drc.rpt]
 set violations [regexp -all -line {^\s*violation type:} [read $report]]
 close $report
+set route_log [file join $work logs sky130hd ovadsm_logic base 5_2_route.log]
+if {![file exists $route_log]} { fail "$route_log is missing" }
+set channel [open $route_log]
+set counts [regexp -all -inline -line {Number of violations = (\d+)\.} [read $channel]]
+close $channel
+if {[llength $counts] == 0} { fail "the router's log gives no count of violations" }
+set violations [expr {max($violations, [lindex $counts end])}]
 
 # Timing at each corner alone
 set libs $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
