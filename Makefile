@@ -18,12 +18,16 @@ build: netlists layout cosim
 
 netlists: $(NETLISTS)
 
-# Compile the logic for ngspice's d_cosim
-cosim: build/cosim/ovadsm_logic.vvp
+# Compile the logic for ngspice's d_cosim with Verilator. Icarus under d_cosim stops
+# advancing once more than a few of the 40 outputs change at one time, so it is not used
+# here. vlnggen names the library after an argument that it finds empty, hence the move.
+cosim: build/cosim/ovadsm_logic.so
 
-build/cosim/ovadsm_logic.vvp: $(RTL)
-	@mkdir -p build/cosim
-	iverilog -g2012 -o $@ $(RTL)
+build/cosim/ovadsm_logic.so: $(RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --timing --top-module ovadsm_logic_cosim $(abspath $(RTL)) > vlnggen.log 2>&1 || { tail -n 20 vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
 
 # Netlist one cell at a time, because xschem runs started in the same second can fail.
 build/xschem/%.spice: cells/%.sch

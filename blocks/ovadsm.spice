@@ -25,7 +25,7 @@ xclr_nor RSTB OVLCLR VSS VSS VDD VDD CLRB sky130_fd_sc_hd__nor2_2
 xclr_buf CLRB VSS VSS VDD VDD CLR sky130_fd_sc_hd__inv_2
 
 * Logic: rotation, overload detector, output code and decimator, clocked by P1. The RTL
-* runs in Icarus through d_cosim. Its clock-to-output delay (0.6 ns) and the bridges'
+* runs in Verilator through d_cosim. Its clock-to-output delay (0.6 ns) and the bridges'
 * edges (0.1 ns) are those of a dfrtp_1 and a buf_2 in the kit's slow Liberty, and the
 * selects reach the unit drivers through the kit's buffers.
 alogic_in [P1 RESET_N DR5 DR4 DR3 DR2 DR1 DR0 F2 F1 F0]
@@ -42,7 +42,7 @@ alogic_pins [doverload dvalid dy4 dy3 dy2 dy1 dy0
 + DATA16 DATA15 DATA14 DATA13 DATA12 DATA11 DATA10 DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3
 + DATA2 DATA1 DATA0] logic_out
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ovadsm_logic.vvp"] delay=0.6n
+.model logic d_cosim simulation="$ROOT/build/cosim/ovadsm_logic.so" delay=0.6n
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * unit selects, strength 2 for the two switch drivers of each unit
