@@ -117,10 +117,10 @@ proc run_decks {names} {
         }
         vwait ::running
     }
-    set failed 0
+    set failed {}
     foreach name $names {
         if {![check_run $name]} {
-            incr failed
+            lappend failed $name
         }
     }
     return $failed
@@ -176,11 +176,11 @@ proc check_run {name} {
 # Take a figure from a run, which must be a finite number
 proc figure {run key} {
     if {![dict exists $::figures($run) $key]} {
-        fail "$run printed no $key"
+        error "$run printed no $key"
     }
     set value [dict get $::figures($run) $key]
     if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-        fail "$run printed $key = $value"
+        error "$run printed $key = $value"
     }
     return $value
 }
@@ -339,25 +339,24 @@ proc part_capacitors {} {
 
 # Decks of each part
 set part_decks {
-    integrator1 {integrator1_step}
-    integrator2 {integrator2_step}
+    integrator1 {integrator1_step integrator_gain}
+    integrator2 {integrator2_step integrator_gain}
     residue {residue}
     coarse {coarse_thresholds}
     fine {fine_thresholds}
-    noise {integrator_p2 sampling_noise}
+    noise {integrator_noise}
 }
-if {"noise" in $parts && "capacitors" ni $parts} {
-    fail "the noise part needs the capacitors part"
-}
-if {"capacitors" in $parts} {
-    part_capacitors
-}
+
+# The capacitors are read on every call, because the leak and noise figures use them.
+part_capacitors
 set names {}
 foreach part $parts {
     if {[dict exists $part_decks $part]} {
         foreach name [dict get $part_decks $part] {
-            deck $name [file join $root benches model $name.sp]
-            lappend names $name
+            if {$name ni $names} {
+                deck $name [file join $root benches model $name.sp]
+                lappend names $name
+            }
         }
     }
 }
@@ -371,7 +370,146 @@ foreach part $parts {
         puts [format "%s: %.1f s of CPU" $part $seconds]
     }
 }
-if {$failed} {
-    fail "$failed of [llength $names] runs failed"
+
+# A part whose runs failed gives no figures; the others are still printed.
+proc part {name body} {
+    global part_decks failed problems parts
+    if {$name ni $parts} {
+        return
+    }
+    foreach run [dict get $part_decks $name] {
+        if {$run in $failed} {
+            lappend problems "$name: run $run failed"
+            return
+        }
+    }
+    if {[catch {uplevel 1 $body} message]} {
+        lappend problems "$name: $message"
+    }
 }
-puts $values
+set problems {}
+
+# step, leak and settling of the integrators
+set cs1 [expr {16 * [dict get $values cu_f]}]
+part integrator1 {
+    dict set values int1_gain [figure integrator1_step int1_gain]
+    dict set values int1_settle [figure integrator1_step int1_settle]
+    # Leak per clock from the OTA's gain at 1 kHz in P2: a finite gain A leaves Cs/(A Ci)
+    # of the held charge behind at each transfer.
+    set gain [figure integrator_gain ota1_gain]
+    if {$gain <= 1} {
+        error "integrator_gain gave an OTA gain of $gain"
+    }
+    dict set values int1_leak [expr {$cs1 / ($gain * [dict get $values ci1_f])}]
+}
+part integrator2 {
+    dict set values int2_gain [figure integrator2_step int2_gain]
+    dict set values int2_settle [figure integrator2_step int2_settle]
+    set gain [figure integrator_gain ota2_gain]
+    if {$gain <= 1} {
+        error "integrator_gain gave an OTA gain of $gain"
+    }
+    dict set values int2_leak [expr {[dict get $values c2_f] / ($gain * [dict get $values ci2_f])}]
+}
+
+# residue amplifier
+part residue {
+    dict set values res_gain [figure residue res_gain]
+    dict set values res_settle [figure residue res_settle]
+}
+
+# flash thresholds, each search failing at its limit
+part coarse {
+    foreach k {0 1 2 3 4 5} {
+        set value [figure coarse_thresholds coarse_threshold${k}_v]
+        if {abs($value) > 1} {
+            error "the search of coarse threshold $k failed"
+        }
+        dict set values coarse_threshold${k}_v $value
+    }
+}
+part fine {
+    foreach k {0 1 2} {
+        set value [figure fine_thresholds fine_threshold${k}_v]
+        if {abs($value) > 1} {
+            error "the search of fine threshold $k failed"
+        }
+        dict set values fine_threshold${k}_v $value
+    }
+}
+
+# Comparator offsets are not simulated here, because a mismatch run per corner would
+# take hours. The coarse sigma is that of make comparator-offset-300 (benches/comparator_offset.sp,
+# 300 samples of the +50 mV comparator): 4.70 mV at tt and 4.58 mV at ss_cold. The hot
+# corners take the larger tt figure. The fine comparators have no mismatch run. Their
+# input and reference pairs are each an eighth of the area of the coarse input pair, so
+# by Pelgrom scaling of two pairs their sigma at R is sqrt(2 x 8) = 4 times the coarse one.
+if {"coarse" in $parts || "fine" in $parts} {
+    set coarse_sigma [expr {$corner eq "ss_cold" ? 4.58e-3 : 4.70e-3}]
+    if {"coarse" in $parts} {
+        dict set values coarse_sigma_v $coarse_sigma
+    }
+    if {"fine" in $parts} {
+        dict set values fine_sigma_v [expr {4 * $coarse_sigma}]
+    }
+}
+
+# Noise per sample, referred to U. ngspice has no periodic noise analysis, so both are
+# estimates from .noise in a static phase. The sampled input charge is integrated over
+# every frequency (kT/C). The OTA's noise at V1 in P2 is taken to the input through the
+# feedback factor, as a noise voltage at the summing node leaves (Cs + Cp)/Ci of it on the
+# integrator and the signal gain is Cs/Ci. The white part is integrated over every
+# frequency, where sampling folds it into the band. The flicker excess above the white
+# floor in the band (from 1 kHz) is weighted by the oversampling ratio of 16, so that a
+# white per-sample noise of the model carries the same in-band power.
+part noise {
+    set beta [figure integrator_noise int1_beta]
+    set ci1 [dict get $values ci1_f]
+    set parasitic [expr {$ci1 / $beta - $ci1 - $cs1}]
+    set band [figure integrator_noise ota_band_v2]
+    set above [figure integrator_noise ota_above_v2]
+    set flicker [figure integrator_noise ota_flicker_v2]
+    set output [expr {$band + $above + 15 * $flicker}]
+    set referred [expr {$beta * ($cs1 + max($parasitic, 0)) / $cs1}]
+    dict set values ota_noise_vrms [expr {sqrt($output) * $referred}]
+    dict set values ktc_vrms [expr {sqrt([figure integrator_noise ktc_v2])}]
+}
+
+# parameter file, in the order of the ideal channel's file
+set file [open [file join $root tests cases model_params_ideal.txt]]
+set order {}
+foreach line [split [read $file] \n] {
+    if {[regexp {^([a-z]\w*)\s} $line -> name]} {
+        lappend order $name
+    }
+}
+close $file
+set missing {}
+foreach name $order {
+    if {![dict exists $values $name]} {
+        lappend missing $name
+    }
+}
+set file [open $out.part w]
+puts $file "# Model parameters of ovadsm at $corner, [expr {$lowpower ? "4 MHz in quarter bias" : "16 MHz in full bias"}]"
+puts $file "# name value, SI units; voltages are differential"
+foreach name $order {
+    if {[dict exists $values $name]} {
+        set value [dict get $values $name]
+        if {[string is double -strict $value] && ![string is integer -strict $value]} {
+            set value [format %.6g $value]
+        }
+        puts $file "$name $value"
+        puts "$name = $value"
+    }
+}
+close $file
+foreach problem $problems {
+    puts "characterise: $problem"
+}
+if {[llength $problems] || ($parts eq $parts_all && [llength $missing])} {
+    file delete $out.part
+    fail "no parameter file written; missing: [join $missing {, }]"
+}
+file rename -force $out.part $out
+puts "wrote $out"

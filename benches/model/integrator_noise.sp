@@ -84,6 +84,9 @@ rhbc HBC xi2.cmca 1e12 noisy=0
 bqp QP 0 v = (v(xi1.bp0) + v(xi1.bp1) + v(xi1.bp2) + v(xi1.bp3) + v(xi1.bp4) + v(xi1.bp5) + v(xi1.bp6) + v(xi1.bp7) + v(xi1.bp8) + v(xi1.bp9) + v(xi1.bp10) + v(xi1.bp11) + v(xi1.bp12) + v(xi1.bp13) + v(xi1.bp14) + v(xi1.bp15))/16 - v(xi1.topp)
 bqn QN 0 v = (v(xi1.bn0) + v(xi1.bn1) + v(xi1.bn2) + v(xi1.bn3) + v(xi1.bn4) + v(xi1.bn5) + v(xi1.bn6) + v(xi1.bn7) + v(xi1.bn8) + v(xi1.bn9) + v(xi1.bn10) + v(xi1.bn11) + v(xi1.bn12) + v(xi1.bn13) + v(xi1.bn14) + v(xi1.bn15))/16 - v(xi1.topn)
 
+* Use the default solver, because KLU breaks .noise.
+.options itl1=500
+
 .control
 set num_threads=1
 set failed = 0
@@ -117,20 +120,14 @@ foreach ph 2 1
   end
 
   if $ph = 2
-    * OTA gains and the first integrator's feedback factor at 1 kHz
+    * the first integrator's feedback factor at 1 kHz
     alter vprp acmag = 1
     alter vprn acmag = 1
     alter vprn acphase = 180
     ac dec 10 1e3 1e4
-    let gain1 = mag((v(OUTP) - v(OUTN))/(v(S1P) - v(S1N)))
     let beta1 = mag((v(S1P) - v(S1N))/(v(FBP) - v(FBN)))
-    let gain2 = mag((v(V2P) - v(V2N))/(v(xi2.sump) - v(xi2.sumn)))
-    let ota1_gain = gain1[0]
     let int1_beta = beta1[0]
-    let ota2_gain = gain2[0]
-    echo "ota1_gain = $&ota1_gain"
     echo "int1_beta = $&int1_beta"
-    echo "ota2_gain = $&ota2_gain"
     alter vprp acmag = 0
     alter vprn acmag = 0
 
@@ -181,8 +178,8 @@ foreach ph 2 1
   setplot const
 end
 if $failed > 0
-  echo "ota1_gain = 0"
   echo "ota_above_v2 = 1e3"
+  echo "ktc_v2 = 1e3"
 end
 echo "noise_failed = $failed"
 .endc

@@ -1,0 +1,142 @@
+integrator OTA gains in P2 for the model
+
+.param tclk = {62.5n*(1 + 3*lowpower)}
+.csparam band = {1/(32*tclk)}
+
+* supply, levels and bias
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vlp LOWPOWER 0 {lowpower*vdd}
+vcm VCMS 0 {vcm}
+rcm VCMS VCM 100
+vrp VREFPS 0 {vrefp}
+rrp VREFPS VREFP 100
+vrn VREFNS 0 {vrefn}
+rrn VREFNS VREFN 100
+xbias LOWPOWER IB_INT1 IB_INT2 IB_RES VCMI VDD VSS bias
+vbres IB_RES VSS 0
+
+* inputs at VCM
+rinp VCM INP 100
+rinn VCM INN 100
+
+* phases held static, phase = 1 (P1) or 2 (P2)
+.param phase=2 p1on='phase == 1' p2on='phase == 2'
+vp1 P1S 0 {p1on*vdd}
+vp1b P1BS 0 {(1-p1on)*vdd}
+vp2 P2S 0 {p2on*vdd}
+vp2b P2BS 0 {(1-p2on)*vdd}
+rp1 P1S P1 100
+rp1e P1S P1E 100
+rp1b P1BS P1B 100
+rp1eb P1BS P1EB 100
+rp2 P2S P2 100
+rp2e P2S P2E 100
+rp2b P2BS P2B 100
+rp2eb P2BS P2EB 100
+rclr VSS CLR 100
+rclrb VDD CLRB 100
+
+* coarse code of +1/16: eight units at VREFP
+rsh VDD SELH 100
+rsl VSS SELL 100
+
+* first integrator, a source between each output and its feedback net for the ac runs
+xdrv P2 P2B SELH SELL SELH SELL SELH SELL SELH SELL SELH SELL SELH SELL SELH SELL SELH
++ PHB0 PHB1 PHB2 PHB3 PHB4 PHB5 PHB6 PHB7 PHB8 PHB9 PHB10 PHB11 PHB12 PHB13 PHB14
++ PL0 PL1 PL2 PL3 PL4 PL5 PL6 PL7 PL8 PL9 PL10 PL11 PL12 PL13 PL14
++ NL0 NL1 NL2 NL3 NL4 NL5 NL6 NL7 NL8 NL9 NL10 NL11 NL12 NL13 NL14
++ NHB0 NHB1 NHB2 NHB3 NHB4 NHB5 NHB6 NHB7 NHB8 NHB9 NHB10 NHB11 NHB12 NHB13 NHB14 VDD VSS unit_drivers
+xi1 INP INN OUTP OUTN FBP FBN S1P S1N C1 B1 VREFP VREFN VCM VCMI IB_INT1 LOWPOWER
++ P1 P1B P1E P1EB P2 P2B P2E P2EB CLR CLRB
++ PHB0 PHB1 PHB2 PHB3 PHB4 PHB5 PHB6 PHB7 PHB8 PHB9 PHB10 PHB11 PHB12 PHB13 PHB14
++ PL0 PL1 PL2 PL3 PL4 PL5 PL6 PL7 PL8 PL9 PL10 PL11 PL12 PL13 PL14
++ NL0 NL1 NL2 NL3 NL4 NL5 NL6 NL7 NL8 NL9 NL10 NL11 NL12 NL13 NL14
++ NHB0 NHB1 NHB2 NHB3 NHB4 NHB5 NHB6 NHB7 NHB8 NHB9 NHB10 NHB11 NHB12 NHB13 NHB14 VDD VSS integrator1
+vprp OUTP FBP dc 0 ac 0
+vprn OUTN FBN dc 0 ac 0
+
+* second integrator with its own loop closed
+xi2 OUTP OUTN INP INN V2P V2N V2P V2N VCM VCMI IB_INT2 LOWPOWER
++ P1 P1B P1E P1EB P2 P2B P2E P2EB CLR CLRB VDD VSS integrator2
+
+* Hold every node that only capacitors define through 1 TOhm, as the loop benches do:
+* the first operating point drives each resistor from a high-gain copy of the
+* switched-capacitor balance with the outputs at zero, the second ties it to those
+* values. The resistors are kept out of the noise analysis.
+.param dcfix=0
+.param faph=0.35 fanh=0.35 fach=0.6 fbph=0.35 fbnh=0.35 fbch=0.6
+.param fapl=0 fanl=0 facl=0 fbpl=0 fbnl=0 fbcl=0
+bhap HAP 0 v = dcfix ? faph + fapl : v(S1P) + 1e6*(v(VCMI) - (v(S1P) + v(S1N))/2) + 1e6*(v(OUTP) - v(OUTN))
+bhan HAN 0 v = dcfix ? fanh + fanl : v(S1N) + 1e6*(v(VCMI) - (v(S1P) + v(S1N))/2) - 1e6*(v(OUTP) - v(OUTN))
+bhac HAC 0 v = dcfix ? fach + facl : v(C1) + 1e4*((v(OUTP) + v(OUTN))/2 - v(VCM) - v(C1) + v(B1))
+bhbp HBP 0 v = dcfix ? fbph + fbpl : v(xi2.sump) + 1e3*(v(VCMI) - (v(xi2.sump) + v(xi2.sumn))/2) + 1e3*(v(V2P) - v(V2N))
+bhbn HBN 0 v = dcfix ? fbnh + fbnl : v(xi2.sumn) + 1e3*(v(VCMI) - (v(xi2.sump) + v(xi2.sumn))/2) - 1e3*(v(V2P) - v(V2N))
+bhbc HBC 0 v = dcfix ? fbch + fbcl : v(xi2.cmca) + 1e4*((v(V2P) + v(V2N))/2 - v(VCM) - v(xi2.cmca) + v(xi2.vbpa))
+rhap HAP S1P 1e12 noisy=0
+rhan HAN S1N 1e12 noisy=0
+rhac HAC C1 1e12 noisy=0
+rhbp HBP xi2.sump 1e12 noisy=0
+rhbn HBN xi2.sumn 1e12 noisy=0
+rhbc HBC xi2.cmca 1e12 noisy=0
+
+.options klu
+
+.control
+set num_threads=1
+set failed = 0
+set held = ( ap an ac bp bn bc )
+
+foreach ph 2
+  * operating point with the holds, then with the holds fixed
+  alterparam phase = $ph
+  alterparam dcfix = 0
+  reset
+  op
+  * a value passed to alterparam keeps six digits, so each is split in two
+  foreach node $held
+    let held = v(H{$node})
+    let coarse = floor(held*1e3)/1e3
+    let fine = held - coarse
+    alterparam f{$node}h = $&coarse
+    alterparam f{$node}l = $&fine
+  end
+  alterparam dcfix = 1
+  reset
+  op
+  let vout1 = v(OUTP) - v(OUTN)
+  let vout2 = v(V2P) - v(V2N)
+  let mv1 = 1000*vout1
+  let mv2 = 1000*vout2
+  echo "P$ph operating point: V1 $&mv1 mV, V2 $&mv2 mV"
+  if (abs(vout1) > 0.01) | (abs(vout2) > 0.01)
+    echo "P$ph: an output missed zero"
+    set failed = 1
+  end
+
+  if $ph = 2
+    * OTA gains and the first integrator's feedback factor at 1 kHz
+    alter vprp acmag = 1
+    alter vprn acmag = 1
+    alter vprn acphase = 180
+    ac dec 10 1e3 1e4
+    let gain1 = mag((v(OUTP) - v(OUTN))/(v(S1P) - v(S1N)))
+    let beta1 = mag((v(S1P) - v(S1N))/(v(FBP) - v(FBN)))
+    let gain2 = mag((v(V2P) - v(V2N))/(v(xi2.sump) - v(xi2.sumn)))
+    let ota1_gain = gain1[0]
+    let int1_beta = beta1[0]
+    let ota2_gain = gain2[0]
+    echo "ota1_gain = $&ota1_gain"
+    echo "int1_beta = $&int1_beta"
+    echo "ota2_gain = $&ota2_gain"
+    alter vprp acmag = 0
+    alter vprn acmag = 0
+
+  end
+  setplot const
+end
+if $failed > 0
+  echo "ota1_gain = 0"
+  echo "ota2_gain = 0"
+end
+.endc
