@@ -16,6 +16,10 @@ rrn VREFNS VREFN 100
 xbias LOWPOWER IB_INT1 IB_INT2 IB_RES VCMI VDD VSS bias
 vbres IB_RES VSS 0
 
+* The noise analysis needs an input source with an ac value; this one drives nothing.
+vnin NIN 0 dc 0 ac 1
+rnin NIN 0 1k noisy=0
+
 * inputs at VCM
 rinp VCM INP 100
 rinn VCM INN 100
@@ -132,13 +136,13 @@ foreach ph 2 1
     alter vprn acmag = 0
 
     * noise of V1 in P2, split at the band edge
-    noise v(OUTP, OUTN) vrp dec 20 1e3 1e10
+    noise v(OUTP, OUTN) vnin dec 20 1e3 1e10
     setplot previous
     let spectrum = onoise_spectrum^2
     let f = real(frequency)
   else
     * noise of the sampled charge in P1
-    noise v(QP, QN) vrp dec 20 1e3 1e12
+    noise v(QP, QN) vnin dec 20 1e3 1e12
     setplot previous
     let spectrum = onoise_spectrum^2
     let f = real(frequency)
