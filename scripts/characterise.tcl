@@ -389,6 +389,15 @@ proc part {name body} {
 }
 set problems {}
 
+# A figure far from its design value means that the block did not work in its run.
+proc plausible {name low high} {
+    set value [dict get $::values $name]
+    if {$value < $low || $value > $high} {
+        dict unset ::values $name
+        error "$name = $value lies outside $low to $high, so the block did not work in its run"
+    }
+}
+
 # step, leak and settling of the integrators
 set cs1 [expr {16 * [dict get $values cu_f]}]
 part integrator1 {
@@ -401,6 +410,8 @@ part integrator1 {
         error "integrator_gain gave an OTA gain of $gain"
     }
     dict set values int1_leak [expr {$cs1 / ($gain * [dict get $values ci1_f])}]
+    plausible int1_gain 0.5 1.5
+    plausible int1_settle -0.5 0.5
 }
 part integrator2 {
     dict set values int2_gain [figure integrator2_step int2_gain]
@@ -410,12 +421,16 @@ part integrator2 {
         error "integrator_gain gave an OTA gain of $gain"
     }
     dict set values int2_leak [expr {[dict get $values c2_f] / ($gain * [dict get $values ci2_f])}]
+    plausible int2_gain 0.5 1.5
+    plausible int2_settle -0.5 0.5
 }
 
 # residue amplifier
 part residue {
     dict set values res_gain [figure residue res_gain]
     dict set values res_settle [figure residue res_settle]
+    plausible res_gain 2 6
+    plausible res_settle -0.5 0.5
 }
 
 # flash thresholds, each search failing at its limit
