@@ -39,6 +39,11 @@ xdut inp inn vrefp vrefn vcm clk lowpower reset_n
 
 .control
 set num_threads=1
+
+* Keep the truncation tolerance at its default of 7. ngspice lowers it to 1 for any
+* XSPICE device, which costs 2.5 times the time points here for the same codes, because
+* the logic reaches the circuit only through bridges with edges of their own.
+set xtrtol=7
 save i(vdd) i(vrefp) i(vrefn) i(vcm) v(vdd_s) v(vrefp_s) v(vrefn_s) v(vcm_s)
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 inp inn y0 y1 y2 y3 y4 overload
 + xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.rp xdut.rn xdut.p1e xdut.p2e

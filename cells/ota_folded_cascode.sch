@@ -437,3 +437,14 @@ C {devices/lab_pin.sym} 1730 280 0 0 {name=l304 lab=VDD}
 N 1640 340 1760 340 {lab=VBP}
 C {devices/lab_pin.sym} 1760 340 0 1 {name=l305 lab=VBP}
 
+C {sky130_fd_pr/nfet_01v8.sym} -1320 700 0 0 {name=MSU W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -1340 700 -1370 700 {lab=IBIAS}
+C {devices/lab_pin.sym} -1370 700 0 0 {name=l201 lab=IBIAS}
+N -1300 700 -1270 700 {lab=VSS}
+C {devices/lab_pin.sym} -1270 700 0 1 {name=l202 lab=VSS}
+N -1300 670 -1300 640 {lab=VBP}
+C {devices/lab_pin.sym} -1300 640 0 1 {name=l203 lab=VBP}
+N -1300 730 -1300 760 {lab=NB}
+C {devices/lab_pin.sym} -1300 760 0 1 {name=l204 lab=NB}
+T {start-up: with VCN low the bias loop carries no current and IBIAS rises to the supply,} -1290 800 0 0 0.2 0.2 {}
+T {so this pulls VBP down; in operation its Vgs (IBIAS - NB) is below threshold} -1290 830 0 0 0.2 0.2 {}

@@ -213,12 +213,12 @@ lappend rows [list nmos [list \
     [mos $nfet 1 0.15 1 OUTP CLR OUTN] [mos $nfet 1 0.15 1 SUMP CLR SUMN] \
     [mos $nfet 0.5 0.15 1 SUMP CLR VCMI] [mos $nfet 0.5 0.15 1 SUMN CLR VCMI]]]
 
-# NMOS cascodes A B B A, and the bias cascodes
+# NMOS cascodes A B B A, the bias cascodes and the bias loop's start-up
 lappend rows [list nmos [list \
     [mos $nfet 4 0.5 3 FOLDN VCN OUTN] [mos $nfet 4 0.5 3 FOLDP VCN OUTP] \
     [mos $nfet 4 0.5 3 FOLDP VCN OUTP] [mos $nfet 4 0.5 3 FOLDN VCN OUTN] \
     [mos $nfet 4 0.5 2 NB VCN IBIAS] [mos $nfet 4 0.5 2 XC VCN VCN] \
-    [mos $nfet 4 0.5 2 NV VCN VBP]]]
+    [mos $nfet 4 0.5 2 NV VCN VBP] [mos $nfet 0.42 4 1 NB IBIAS VBP]]]
 
 # NMOS current sinks A B B A, and the bias mirrors
 lappend rows [list nmos [list \

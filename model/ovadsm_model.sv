@@ -393,7 +393,7 @@ module ovadsm_model;
 
             // Amplify the residue of the comparators' own D1
             dac = ($countones(coarse_latch) - 3) / 4.0 * (vref / 2.0) * LADDER_RATIO;
-            target = res_gain / 4.0 * ((cs + cf) * v2_held - cs * dac) / cf;
+            target = res_gain * (v2_held - cs / (cs + cf) * dac);
             residue = target + res_settle * (residue - target);
 
             // Release the reset inside P1, away from the register edge

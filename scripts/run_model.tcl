@@ -97,7 +97,7 @@ foreach seed $seeds {
         incr failed
         continue
     }
-    puts [format "seed %s: sndr_db = %s, model_e2_max_lsb = %s, unit count errors %s, pointer errors %s" \
+    puts [format "seed %s: SNDR %s dB, e2 %s LSB, unit count errors %s, pointer errors %s" \
               $seed $figure $e2 $count_errors $pointer_errors]
     incr logic_errors [expr {$count_errors + $pointer_errors}]
     lappend figures $figure
