@@ -5,6 +5,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/ovadsm.toml
 CORNER ?= tt
+PYTHON ?= python3
 
 RTL := rtl/ovadsm_logic.sv rtl/ovadsm_logic_cosim.sv
 
@@ -54,6 +55,7 @@ clear-release: build
 
 test:
 	tclsh tests/run.tcl
+	$(PYTHON) -m pytest -v tests/test_sndr.py
 
 signoff: build
 	signoff run $(CONFIG)

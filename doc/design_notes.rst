@@ -328,8 +328,8 @@ Integration-step bench fed a fixed current
    signoff/integrator1.toml`).
 
 Residue bench's case count
-   A helper's uncommitted edit had lowered the residue bench's sanity gate
-   from eight to six counted cases of ten. It is restored to eight.
+   An edit merged with the flash work had lowered the residue bench's sanity
+   gate from eight to six counted cases of ten. It is restored to eight.
 
 Unit select missed its time at the slow corner
    The first rotation took count from the codes through adders and compared it
@@ -342,3 +342,50 @@ Unit select missed its time at the slow corner
    and pointer, bubbles included (all 512 codes at all 15 pointers were
    compared in Icarus), and the routed setup slack at the slow corner is
    0.32 ns (`signoff sim signoff/ovadsm.toml flow`).
+
+Integrator OTA without a start-up
+   The folded-cascode OTA biases its cascodes through a loop of its own: MPC
+   feeds the VCN diode, VCN opens MCV, and MCV sets VBP, which drives MPC. With
+   VCN at zero the loop carries no current, MCB is off and IBIAS rises to the
+   supply. The model's block runs met this state at ss and -40 C, where the
+   first integrator stepped by -1.3 mV instead of 99 mV. On a 1 us supply ramp
+   with the bias block driving it, the OTA cell stayed there at ss_cold (IBIAS
+   at 1.62 V, VCN at 0.23 V, 119 uA from the supply), while the bias block
+   itself started. The converter benches never showed it because their
+   operating point lands in the working state. MSU (nfet, W 0.42, L 4) now
+   pulls VBP towards NB while IBIAS is high. In operation its gate sits one
+   cascode drop above its source, below threshold. The same ramp now starts
+   the OTA within 0.04 us at 16 MHz and 0.17 us in quarter bias at ss_cold
+   (`signoff sim signoff/ovadsm.toml ota_startup --corner ss_cold`), and the
+   new ota_startup row holds it at every corner. The drawn first integrator
+   carries MSU in its bias cascode row.
+
+Overload detector cleared the loop for good
+   With the detector tripping after four clocks at an end, a DC input above
+   about 0.6 of full scale never converted after a reset or a clear in the
+   model (`make model-overload`). A clear leaves V2 at zero, so the first
+   step after it takes the whole input, and the start-up transient holds the
+   code at an end for up to ten clocks, which trips the detector again. A
+   numpy run of the loop equations gave the same threshold (0.61). The
+   detector now ignores the 16 clocks after a reset or a clear. No DC input up
+   to 13/16 of full scale trips it (the logic bench and the model), and the
+   model converts again 18 clocks after the 100-clock burst of 1.2 of full
+   scale (`make model-overload`). Recovery within 16 clocks, the plan's figure,
+   is not reached.
+
+Icarus under d_cosim stalls
+   With the channel logic compiled by Icarus, ngspice's d_cosim stopped
+   advancing at the first time point at which more than about eight of the
+   logic's 40 outputs changed together (20 ns of a bench with only sources and
+   bridges did not finish in a minute, while 8 changing outputs ran in
+   0.05 s). The same logic compiled with Verilator through ngspice's vlnggen
+   runs 20 us of that bench in 5.5 s of CPU. The converter therefore runs the
+   logic through Verilator; the model, the logic bench and the reset test keep
+   Icarus, which they run on their own.
+
+XSPICE devices cost time points
+   ngspice lowers the transient's truncation tolerance from 7 to 1 whenever
+   the circuit holds an XSPICE device. A one-clock converter run with the
+   logic's bridges took 1581 time points instead of 640 and 118 s of CPU
+   instead of 68 s. The converter benches set xtrtol back to 7, which gave
+   655 time points and 63 s.
