@@ -27,7 +27,7 @@ cosim: build/cosim/ovadsm_logic.so
 build/cosim/ovadsm_logic.so: $(RTL)
 	rm -rf build/cosim
 	mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen -- --timing --top-module ovadsm_logic_cosim $(abspath $(RTL)) > vlnggen.log 2>&1 || { tail -n 20 vlnggen.log; exit 1; }
+	cd build/cosim && ngspice vlnggen -- --top-module ovadsm_logic_cosim $(abspath $(RTL)) > vlnggen.log 2>&1 || { tail -n 20 vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
 # Netlist one cell at a time, because xschem runs started in the same second can fail.

@@ -28,9 +28,7 @@ vlp lowpower 0 {lowpower * vdd}
 .include $ROOT/blocks/ovadsm.spice
 xdut inp inn vrefp vrefn vcm clk lowpower reset_n
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2
-+ y0 y1 y2 y3 y4 overload
-+ data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14
-+ data15 data16 valid vdd 0 ovadsm
++ y0 y1 y2 y3 y4 overload valid vdd 0 ovadsm
 
 * KLU, and a largest step of a fortieth of the clock so both speeds cost alike. A relative
 * tolerance of 2e-3 saves a fifth of the CPU and gives the same codes.

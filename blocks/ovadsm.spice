@@ -10,9 +10,7 @@
 
 .subckt ovadsm INP INN VREFP VREFN VCM CLK LOWPOWER RESET_N
 + COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5 FINE0 FINE1 FINE2
-+ Y0 Y1 Y2 Y3 Y4 OVERLOAD
-+ DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DATA8 DATA9 DATA10 DATA11 DATA12 DATA13 DATA14
-+ DATA15 DATA16 VALID VDD VSS
++ Y0 Y1 Y2 Y3 Y4 OVERLOAD VALID VDD VSS
 
 * clock and bias
 xclock CLK P1 P1B P1E P1EB P2 P2B P2E P2EB VDD VSS clock_generator
@@ -25,24 +23,20 @@ xclr_nor RSTB OVLCLR VSS VSS VDD VDD CLRB sky130_fd_sc_hd__nor2_2
 xclr_buf CLRB VSS VSS VDD VDD CLR sky130_fd_sc_hd__inv_2
 
 * Logic: rotation, overload detector, output code and decimator, clocked by P1. The RTL
-* runs in Verilator through d_cosim. Its clock-to-output delay (0.6 ns) and the bridges'
-* edges (0.1 ns) are those of a dfrtp_1 and a buf_2 in the kit's slow Liberty, and the
-* selects reach the unit drivers through the kit's buffers.
+* runs in Verilator through d_cosim. Every output follows its cause by 1.2 ns, a
+* dfrtp_1's clock-to-output plus the select's AND-OR in the kit's slow Liberty, and the
+* bridges' edges (0.1 ns) are a buf_2's. The selects reach the unit drivers through the
+* kit's buffers.
 alogic_in [P1 RESET_N DR5 DR4 DR3 DR2 DR1 DR0 F2 F1 F0]
 + [dp1 dreset dc5 dc4 dc3 dc2 dc1 dc0 df2 df1 df0] logic_in
 alogic [dp1 dreset dc5 dc4 dc3 dc2 dc1 dc0 df2 df1 df0]
 + [ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
-+ dclear doverload dvalid dy4 dy3 dy2 dy1 dy0
-+ dd16 dd15 dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] logic
++ dclear doverload dvalid dy4 dy3 dy2 dy1 dy0] logic
 alogic_out [ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0 dclear]
 + [SR14 SR13 SR12 SR11 SR10 SR9 SR8 SR7 SR6 SR5 SR4 SR3 SR2 SR1 SR0 OVLCLR] logic_out
-alogic_pins [doverload dvalid dy4 dy3 dy2 dy1 dy0
-+ dd16 dd15 dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
-+ [OVERLOAD VALID Y4 Y3 Y2 Y1 Y0
-+ DATA16 DATA15 DATA14 DATA13 DATA12 DATA11 DATA10 DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3
-+ DATA2 DATA1 DATA0] logic_out
+alogic_pins [doverload dvalid dy4 dy3 dy2 dy1 dy0] [OVERLOAD VALID Y4 Y3 Y2 Y1 Y0] logic_out
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
-.model logic d_cosim simulation="$ROOT/build/cosim/ovadsm_logic.so" delay=0.6n
+.model logic d_cosim simulation="$ROOT/build/cosim/ovadsm_logic.so" delay=1.2n
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * unit selects, strength 2 for the two switch drivers of each unit

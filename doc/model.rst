@@ -41,8 +41,9 @@ clock. The leakage terms remove their fraction of the held state once a
 clock, and int1_gain and int2_gain scale the integrating steps (the C2 step
 for the second integrator). The residue moves from its previous value and
 keeps the res_settle fraction of that step at the fine sampling edge. Its
-target is res_gain/4 times the flip-around transfer ((Cs + Cf)·V2 − Cs·VDAC)/Cf,
-with the DAC taps set for the nominal Cs = 3 Cf.
+target is res_gain·(V2 − Cs·VDAC/(Cs + Cf)), with the DAC taps set for the
+nominal Cs = 3 Cf. res_gain is the amplifier's measured gain, which already
+holds its capacitor ratio, so the ratio is not applied twice.
 
 Clear and a low RESET_N hold V1, V2 and both charges at zero. RESET_N is held
 low for the first two clocks and released a quarter clock after the third P1

@@ -34,3 +34,19 @@ model-pointer:
 
 model-slips:
 	tclsh scripts/model_runs.tcl slips $(MODEL_DIR)/slips
+
+# Datasheet plots from the parameters measured at tt in both speeds: spectra at -6 dBFS
+# (seed 1) and SNDR against amplitude; the drawn first integrator comes from layout-png
+TT_PARAMS := tests/cases/model_params_tt.txt
+TT_PARAMS_LOWPOWER := tests/cases/model_params_tt_lowpower.txt
+
+.PHONY: plots
+plots: layout-png
+	tclsh scripts/run_model.tcl -seeds 1 $(TT_PARAMS) $(MODEL_DIR)/plot_500k
+	tclsh scripts/run_model.tcl -seeds 1 $(TT_PARAMS_LOWPOWER) $(MODEL_DIR)/plot_125k
+	$(PYTHON) scripts/plot_spectrum.py $(MODEL_DIR)/plot_500k/seed1.txt doc/spectrum_500k.png \
+	    --rate 16e6 --band 500e3 --title "16 MHz, -6 dBFS, tt (model)"
+	$(PYTHON) scripts/plot_spectrum.py $(MODEL_DIR)/plot_125k/seed1.txt doc/spectrum_125k.png \
+	    --rate 4e6 --band 125e3 --title "4 MHz, -6 dBFS, tt (model)"
+	tclsh scripts/model_runs.tcl sweep $(MODEL_DIR)/sweep
+	cp $(MODEL_DIR)/sweep/sweep.png doc/sndr_amplitude.png

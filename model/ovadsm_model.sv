@@ -97,6 +97,15 @@ module ovadsm_model;
         return result;
     endfunction
 
+    // A settling figure may be slightly negative where a block overshoots its final
+    // value; the exponential then settles completely
+    function automatic real settling(input string name);
+        real result;
+        result = number(name);
+        if (result <= -1.0 || result >= 1.0) $fatal(1, "parameter %s must lie in (-1, 1)", name);
+        return result;
+    endfunction
+
     // Channel parameters
     real period, vref, cu, cu_sigma, ci1, cin2, c2, c3, ci2, cs, cf;
     real int1_gain, int1_leak, int1_settle, int2_gain, int2_leak, int2_settle;
@@ -318,12 +327,12 @@ module ovadsm_model;
         cf = positive("cf_f");
         int1_gain = positive("int1_gain");
         int1_leak = fraction("int1_leak");
-        int1_settle = fraction("int1_settle");
+        int1_settle = settling("int1_settle");
         int2_gain = positive("int2_gain");
         int2_leak = fraction("int2_leak");
-        int2_settle = fraction("int2_settle");
+        int2_settle = settling("int2_settle");
         res_gain = positive("res_gain");
-        res_settle = fraction("res_settle");
+        res_settle = settling("res_settle");
         for (int i = 0; i < 6; i++) coarse_threshold[i] = number($sformatf("coarse_threshold%0d_v", i));
         for (int i = 0; i < 3; i++) fine_threshold[i] = number($sformatf("fine_threshold%0d_v", i));
         coarse_sigma = number("coarse_sigma_v");

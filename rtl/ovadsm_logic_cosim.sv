@@ -2,11 +2,12 @@
 
 `timescale 1ns / 1ps
 
-// Carry the ports as one input and one output vector, and add the delay of the
-// select path (a comparison and a mux, about three gates of the kit's slow corner)
+// Carry the ports as one input and one output vector; d_cosim adds the delay. The
+// output vector stays within 32 bits, because vlnggen's shim passes no higher bit
+// (units 7 to 14 never rose with 40), so the decimated word is left out.
 module ovadsm_logic_cosim (
     input  logic [10:0] pins_in,
-    output logic [39:0] pins_out
+    output logic [22:0] pins_out
 );
 
     logic [14:0] unit_select;
@@ -27,7 +28,6 @@ module ovadsm_logic_cosim (
         .valid(valid)
     );
 
-    assign #0.6 pins_out[39:25] = unit_select;
-    assign pins_out[24:0] = {clear, overload, valid, y, data};
+    assign pins_out = {unit_select, clear, overload, valid, y};
 
 endmodule

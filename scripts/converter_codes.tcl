@@ -1,7 +1,7 @@
 # Converter code check
 
 proc usage {} {
-    puts stderr "usage: converter_codes.tcl ?-file CODES? ?-input FRACTION|none? ?-vdd VOLTS? ?-first CLOCK? ?-clocks N? ?-reference VOLTS?"
+    puts stderr "usage: converter_codes.tcl ?-file CODES? ?-input FRACTION|none? ?-vdd VOLTS? ?-first CLOCK? ?-clocks N? ?-reference VOLTS? ?-out CLOCKS?"
     exit 2
 }
 
@@ -11,7 +11,7 @@ proc fail {message} {
 }
 
 # Read the arguments, defaulting to the run's corner settings
-set options [dict create -input 0.25 -first 2 -clocks 128 -reference 0.8]
+set options [dict create -input 0.25 -first 2 -clocks 128 -reference 0.8 -out ""]
 if {[info exists ::env(SIGNOFF_DIR)]} {
     dict set options -file [file join $::env(SIGNOFF_DIR) codes.txt]
 }
@@ -20,7 +20,7 @@ if {[info exists ::env(SIGNOFF_VDD)]} {
 }
 if {[llength $argv] % 2} usage
 foreach {key value} $argv {
-    if {$key ni {-file -input -vdd -first -clocks -reference}} usage
+    if {$key ni {-file -input -vdd -first -clocks -reference -out}} usage
     dict set options $key $value
 }
 foreach key {-file -vdd} {
@@ -242,6 +242,7 @@ for {set clock $first} {$clock <= $last + 1} {incr clock} {
         }
     }
     incr sum $code
+    set pin_code($clock) $code
     foreach name {v1 v2} {
         set magnitude [expr {abs([set ${name}($clock)])}]
         if {$magnitude > [set ${name}_peak]} {set ${name}_peak $magnitude}
@@ -353,6 +354,16 @@ if {$fit eq {}} {
     set step2_error [expr {100.0 * max(abs($direct / $held / 0.25 - 1), abs($integrating / $held / 0.25 - 1))}]
     set settle [expr {100.0 * abs($previous)}]
     puts "converter_codes: second integrator [format %.4f [expr {$direct / $held}]] V1 + [format %.4f [expr {$integrating / $held}]] sum of V1 (plan 0.25 and 0.25), previous step [format %.4f $previous]"
+}
+
+# Write each clock's code in sixteenths for the model comparison
+if {${-out} ne ""} {
+    set stream [open ${-out} w]
+    puts $stream "# clock code16 v2"
+    for {set clock $first} {$clock <= $last} {incr clock} {
+        puts $stream "$clock $pin_code($clock) $v2($clock)"
+    }
+    close $stream
 }
 
 # Report the figures, with the average against a DC input in percent of the full-scale peak

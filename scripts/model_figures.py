@@ -111,7 +111,7 @@ def plot(arguments):
         import matplotlib.pyplot as pyplot
     except ImportError:
         print("model_figures: matplotlib is not installed, no plot made")
-        return 0
+        return 1
     curves = {}
     with open(arguments.csv) as stream:
         for row in csv.DictReader(stream):
