@@ -383,6 +383,18 @@ Icarus under d_cosim stalls
    logic through Verilator; the model, the logic bench and the reset test keep
    Icarus, which they run on their own.
 
+   vlnggen's shim passes only the first 32 bits of the output vector. With all
+   40 outputs in one vector, units 7 to 14 never rose and unit 6 rose at the
+   wrong clocks, so the first converter runs with the logic broke the loop
+   (41 unit-count errors and 67 LSB of quantizer error on the tt ramp). The
+   co-simulated wrapper now carries the 23 outputs that the channel needs
+   (unit selects, clear, OVERLOAD, VALID and Y), and a bench of sources and
+   bridges gives the rotation's run at each of ten clocks. DATA[16:0] comes
+   from the same RTL but is not brought out of the transistor-level top. A
+   delay written in the wrapper (#0.6) also came out only at the next input
+   event, so the 1.2 ns from a register or code change to the selects is
+   d_cosim's own delay.
+
 XSPICE devices cost time points
    ngspice lowers the transient's truncation tolerance from 7 to 1 whenever
    the circuit holds an XSPICE device. A one-clock converter run with the
