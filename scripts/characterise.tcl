@@ -401,7 +401,8 @@ proc plausible {name low high} {
 # step, leak and settling of the integrators
 set cs1 [expr {16 * [dict get $values cu_f]}]
 part integrator1 {
-    dict set values int1_gain [figure integrator1_step int1_gain]
+    # The deck takes the drawn ratio 16 Cu/Ci1 = 2; refer the step to the extracted ratio
+    dict set values int1_gain [expr {[figure integrator1_step int1_gain] * 2 * [dict get $values ci1_f] / $cs1}]
     dict set values int1_settle [figure integrator1_step int1_settle]
     # Leak per clock from the OTA's gain at 1 kHz in P2: a finite gain A leaves Cs/(A Ci)
     # of the held charge behind at each transfer.
@@ -414,7 +415,10 @@ part integrator1 {
     plausible int1_settle -0.5 0.5
 }
 part integrator2 {
-    dict set values int2_gain [figure integrator2_step int2_gain]
+    # Step coefficient against the drawn capacitors: V1 steps by twice v1_step through C3
+    # and is integrated once through C2, so a capacitor slip stays in the ratios
+    set expected [expr {(2 * [dict get $values c3_f] + [dict get $values c2_f]) * [figure integrator2_step v1_step] / [dict get $values ci2_f]}]
+    dict set values int2_gain [expr {[figure integrator2_step v2_step] / $expected}]
     dict set values int2_settle [figure integrator2_step int2_settle]
     set gain [figure integrator_gain ota2_gain]
     if {$gain <= 1} {
@@ -515,7 +519,7 @@ foreach name $order {
             set value [format %.6g $value]
         }
         puts $file "$name $value"
-        puts "$name = $value"
+        if {[string is double -strict $value]} {puts "$name = $value"} else {puts "$name: $value"}
     }
 }
 close $file

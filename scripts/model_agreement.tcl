@@ -23,7 +23,7 @@ foreach {key value} $argv {
 foreach key {-input -clocks -codes} {
     if {![dict exists $options $key]} usage
 }
-dict with options {}
+foreach key {-input -clocks -codes -first} {set [string range $key 1 end] [dict get $options $key]}
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_LOWPOWER} {
     if {![info exists ::env($name)]} {fail "$name is not set; run this as the converter bench's post script"}
 }

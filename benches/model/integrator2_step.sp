@@ -90,14 +90,19 @@ meas tran v2_before find v2 at=$&tstep
 * V2 step against 0.25 x the V1 step on C3 and 0.25 x V1 integrated on C2
 let int2_gain = (v2_final - v2_before)/(0.25*2*v1step + 0.25*v1step)
 let int2_settle = (v2_final - v2_sample)/(v2_final - v2_before)
-let v2_step_mv = 1000*(v2_final - v2_before)
+let v2_step = v2_final - v2_before
+let v2_step_mv = 1000*v2_step
+let v1_step = v1step
 echo "V2 stepped by $&v2_step_mv mV"
 if (t_edge < 0) | (abs(v2_sample) > 10) | (abs(v2_final) > 10) | (abs(v2_before) > 10)
   echo "a value of V2 was not measured"
   let int2_gain = 1e3
   let int2_settle = 1e3
+  let v2_step = 1e3
 end
 echo "int2_gain = $&int2_gain"
+echo "v2_step = $&v2_step"
+echo "v1_step = $&v1_step"
 echo "int2_settle = $&int2_settle"
 .endc
 

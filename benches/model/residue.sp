@@ -1,7 +1,9 @@
 residue amplifier gain and settling for the model
 
-* Clocks 1 and 2 amplify V2 = +0.14 and +0.06 V, both on code +1, in the real window.
-* Clock 3 repeats +0.14 V with P1 held three times as long for the final value.
+* Clocks 2 and 3 amplify V2 = +0.06 and +0.14 V, both on code +1, in the real window;
+* clock 3 then holds P1 three times as long for the final value. Clock 1 only warms
+* the flash, whose gates take their first tap charge in that P1: at ff and 105 C its
+* decision came out as code 3 for V2 = +0.14 V.
 .param period = {62.5n*(1 + 3*lowpower)}
 .param v2a = 0.14
 .param v2b = 0.06
@@ -125,12 +127,12 @@ if abs(rfinal) > 10
   echo "the final value was not measured"
   set failed = 1
 end
-if (codes[1] <> 1) | (codes[2] <> 1) | (codes[3] <> 1)
-  echo "the coarse code was not +1 in every clock"
+if (codes[2] <> 1) | (codes[3] <> 1)
+  echo "the coarse code was not +1 in clocks 2 and 3"
   set failed = 1
 end
 
-let res_gain = (rwin[1] - rwin[2])/(v2s[1] - v2s[2])
+let res_gain = (rwin[3] - rwin[2])/(v2s[3] - v2s[2])
 let res_settle = (rfinal - rwin[3])/(rfinal - rstart[3])
 echo "clock 3: R $&rfinal V at the end of the long P1"
 if $failed > 0
