@@ -45,9 +45,11 @@ target is res_gain·(V2 − Cs·VDAC/(Cs + Cf)), with the DAC taps set for the
 nominal Cs = 3 Cf. res_gain is the amplifier's measured gain, which already
 holds its capacitor ratio, so the ratio is not applied twice.
 
-Clear and a low RESET_N hold V1, V2 and both charges at zero. RESET_N is held
-low for the first two clocks and released a quarter clock after the third P1
-edge.
+Clear and a low RESET_N hold V1, V2 and both charges at zero, and a P2 that
+starts under either transfers no charge, even once it lifts. RESET_N is held
+low for the first two clocks and released in the middle of the second clock's
+P2, as the converter bench releases it, so the model's clocks line up with the
+bench's clock for clock.
 
 Parameter file
 --------------

@@ -143,6 +143,7 @@ module ovadsm_model;
 
     // Analog state, volts
     bit  p2 = 0;
+    bit  p2_held = 0;
     real q1 = 0.0, v1 = 0.0, s2 = 0.0, v2 = 0.0;
     real sampled_input = 0.0, feedback = 0.0;
     real residue = 0.0, v2_held = 0.0;
@@ -214,11 +215,11 @@ module ovadsm_model;
                 v2 = 0.0;
             end else begin
                 target1 = q1;
-                if (p2) target1 = (1.0 - int1_leak) * q1
+                if (p2 && !p2_held) target1 = (1.0 - int1_leak) * q1
                                   + int1_gain * (unit_sum * sampled_input - feedback) / ci1;
                 v1 = relax(v1, target1, tau1, step);
                 target2 = (cin2 * input_at($realtime) * vref + c3 * v1) / ci2 + s2;
-                if (p2) target2 = (cin2 * input_at($realtime) * vref + c3 * v1) / ci2
+                if (p2 && !p2_held) target2 = (cin2 * input_at($realtime) * vref + c3 * v1) / ci2
                                   + (1.0 - int2_leak) * s2 + int2_gain * c2 * v1 / ci2;
                 v2 = relax(v2, target2, tau2, step);
             end
@@ -405,12 +406,6 @@ module ovadsm_model;
             target = res_gain * (v2_held - cs / (cs + cf) * dac);
             residue = target + res_settle * (residue - target);
 
-            // Release the reset inside P1, away from the register edge
-            if (m == 2) begin
-                advance(t0 + period / 4.0);
-                reset_n = 1'b1;
-            end
-
             // End of P1: the units and the fine flash sample
             advance(t0 + period / 2.0 - GAP);
             input_noise = ktc_vrms * noise_normal() + ota_noise_vrms * noise_normal();
@@ -419,16 +414,24 @@ module ovadsm_model;
             clk_p1 = 1'b0;
             advance(t0 + period / 2.0);
 
-            // P2: D1 registered, the fine flash fires, both integrators step
+            // P2: D1 registered, the fine flash fires, both integrators step. A P2 that
+            // starts under a clear transfers nothing, even once the clear lifts in it.
             p2 = 1;
+            p2_held = clear || !reset_n;
             coarse_register = coarse_latch;
             advance(t0 + period / 2.0 + FINE_DECISION);
             fine_latch = {residue > fine_threshold[2], residue > fine_threshold[1], residue > fine_threshold[0]};
+
+            // Release the reset in the middle of the second clock's P2, as the bench does
+            if (m == 1) begin
+                advance(t0 + 0.75 * period);
+                reset_n = 1'b1;
+            end
             advance(t0 + period - GAP);
             if (m >= 1 && m - 1 < clocks) row_select[m - 1] = unit_select;
 
             // End of P2: commit the charge, sample V2
-            if (!(clear || !reset_n)) begin
+            if (!p2_held) begin
                 q1 = (1.0 - int1_leak) * q1 + int1_gain * (unit_sum * sampled_input - feedback) / ci1;
                 s2 = (1.0 - int2_leak) * s2 + int2_gain * c2 * v1 / ci2;
             end
