@@ -128,3 +128,99 @@ The signal transfer rises out of band, because the first integrator samples
 the input half a clock after the direct path. It is 2.5 at a quarter of the
 clock and 5.0 near half the clock, so an interferer there must stay below
 about −14 dBFS.
+
+Results
+-------
+
+Every figure below names its source and its run. "Model" figures come from
+the timed real-number model with parameters measured at the same corner
+(scripts/characterise.tcl), "schematic" from transistor runs with estimated
+wire loads, and "extracted" from the drawn first integrator. Runs:
+
+- CI: `signoff run signoff/ovadsm.toml` and `signoff run
+  signoff/integrator1.toml` in `.ci/run` on a clean clone of commit ed12899,
+  at tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C), ss_cold (1.62 V, −40 C) and
+  ff_hot (1.98 V, 105 C), both speeds. Every converter run contains the drawn
+  first integrator's extracted netlist and the logic through d_cosim.
+- model runs: the make targets of doc/model.rst on the same commit.
+
+=================================================== ============== ======================================= ============
+Row                                                 Limit          Result                                  Source
+=================================================== ============== ======================================= ============
+SNDR, 500 kHz band, −6 dBFS, worst corner           at least 64 dB 63.85 dB at ff_hot (64.02 to 64.86)     model, CI
+SNDR, 125 kHz band, −6 dBFS, worst corner           at least 64 dB 62.28 dB at ff_hot (63.54 at tt)        model, CI
+SNDR stretch, 500 kHz band                          67 dB          63.85 dB; 66.7 dB ideal                 model, CI and model-ideal
+Model against transistors, 128-clock average        at most 0.5 %  0.098 %                                 model and schematic, CI
+Average against a quarter-scale DC input            at most 2 %    0.098 %                                 schematic, CI
+First integrator phase margin, both bias modes      at least 55°   73.7° (no figure at ss_hot)             extracted, CI
+First integrator common-mode margin                 at least 45°   89.0° (no figure at ss_hot)             extracted, CI
+Second integrator phase margin                      at least 55°   83.1°                                   schematic, CI
+Second integrator common-mode margin                at least 45°   82.3°                                   schematic, CI
+Residue amplifier phase margin                      at least 55°   73.2°                                   schematic, CI
+Residue amplifier common-mode margin                at least 45°   58.0°                                   schematic, CI
+Residue amplifier settling, slow corner, 1.62 V     at most 0.5 %  0.62 % at −40 C                         schematic, residue bench on 4b5058b
+Coarse comparator offset sigma                      at most 8 mV   4.56 mV (30 samples), 4.70 mV (300)     schematic, CI of 77bbfb3 and comparator-offset-300
+Power at 16 MHz, tt                                 at most 7 mW   2.43 mW                                 schematic, CI
+Power at 4 MHz, tt (stretch)                        at most 1.5 mW 0.80 mW                                 schematic, CI
+Bias start-up after a 1 µs ramp                     at most 10 µs  0 µs                                    schematic, CI
+Integrator OTA start-up after a 1 µs ramp           at most 10 µs  0.17 µs at ss_cold                      schematic, ota_startup bench
+Logic bench failures, reset test unknown outputs    0, 0           0, 0                                    RTL, logic bench
+Routed logic, violations and worst slack (5 %)      0, at least 0  0; setup 0.321 ns, hold 0.207 ns        flow bench
+=================================================== ============== ======================================= ============
+
+The SNDR rows miss at ff_hot and in quarter bias. There the model's OTA noise
+estimate (Noise, below) decides the figure, and that estimate is still open.
+The first integrator's loop bench printed no margin at ss_hot in the CI run,
+because 4 of its 22 operating points in P1 missed their output targets by 10
+to 17 mV; the margins of the other corners are 73.7° and more.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so noise is an estimate from .noise, taken by the model bench at
+each corner. The input sampling network gives kT/C of 89 µV rms per sample at tt and 107 µV at ff_hot
+referred to the input. The first integrator's OTA, with its output noise
+integrated over frequency and referred to the input through its feedback
+factor, gives 376 µV rms per sample at tt in full bias, 479 µV in quarter bias and 625 µV at ff_hot in quarter bias. Spread evenly over the Nyquist band, a
+fraction 1/16 of each falls in the signal band. The OTA figure is three to six
+times kT/C and sets the model's SNDR at ff_hot and in quarter bias. Its
+referral (a feedback factor of 0.53 measured in a static P2, against 0.31 in
+the plan) and its flicker share are not yet confirmed, so the SNDR rows that
+it decides stay open.
+
+Power
+-----
+
+Power is drawn from the supply, the reference and VCM, over 128 converting
+clocks (converter bench, schematic with the extracted first integrator, CI):
+
+=============== ============ =========== =========== ===========
+Mode            tt, 1.8 V    ss_hot      ss_cold     ff_hot
+=============== ============ =========== =========== ===========
+16 MHz          2.43 mW      1.99 mW     1.33 mW     4.43 mW
+4 MHz           0.80 mW      0.68 mW     0.50 mW     1.38 mW
+=============== ============ =========== =========== ===========
+
+A pair of channels stays under the specification's 7 mW at 16 MHz. The 4 MHz
+stretch row (1.5 mW) is met.
+
+Stretch rows
+------------
+
+The 67 dB stretch row in the 500 kHz band is out of reach by design.
+Quantization alone gives 67.15 dB at −6 dBFS, which leaves 5.5e-10 V² for
+everything else, and kT/C on 0.8 pF a side is 1.3e-9 V² at 27 C. The model
+gives 66.7 dB in both bands with noise and mismatch off (make model-ideal),
+and the stretch row stays printed as unmet with its figure.
+
+Plots
+-----
+
+.. image:: spectrum_500k.png
+
+.. image:: spectrum_125k.png
+
+.. image:: sndr_amplitude.png
+
+.. image:: integrator1_layout.png

@@ -401,3 +401,31 @@ XSPICE devices cost time points
    logic's bridges took 1581 time points instead of 640 and 118 s of CPU
    instead of 68 s. The converter benches set xtrtol back to 7, which gave
    655 time points and 63 s.
+
+Model SNDR at ff and in quarter bias
+   With parameters measured at each corner the model gives 64.0 to 64.9 dB in
+   the 500 kHz band at tt, ss_hot and ss_cold, but 63.85 dB at ff_hot, and in
+   the 125 kHz band 63.54 dB at tt and 62.28 dB at ff_hot (CI run of
+   ed12899). The largest term is the OTA noise estimate, the first
+   integrator's output noise from .noise integrated over frequency and
+   referred to the input: 0.31 to 0.63 mV per sample against 89 to 107 uV of
+   kT/C. Its referral uses a feedback factor of 0.53 measured in a static P2,
+   where the plan has 0.31, and it counts 15 times the in-band flicker share.
+   Neither is confirmed, and no design change is tried yet; both rows stay
+   open.
+
+First integrator's loop bench at ss_hot
+   In the CI run of ed12899 the first integrator's loop bench printed its
+   failing values at ss_hot in both bias modes. Four of its 22 operating
+   points in P1 ended 10 to 17 mV from their output targets, beyond the
+   bench's 10 mV gate, so it reported no margin. The same bench passed at
+   ss_hot before the start-up device was drawn, with 84.8 degrees. Its cause
+   is not analysed yet; the four rows stay open.
+
+Characterisation decks without an operating point
+   Without a start-up device the characterisation decks were given a
+   .nodeset on the OTAs' cascode bias. Once the device was drawn the nodesets
+   were taken out, and in the CI run of ed12899 the OTA gain deck found no
+   operating point in 30 minutes at ss, -40 C and quarter bias, both in the
+   model bench and in the converter's model comparison. With the nodeset back
+   the deck converges in seconds there. That fix has not been through CI.

@@ -46,8 +46,11 @@ keeps each finding, its severity, the fix, and the test or run that covers it.
      - serious
      - Feed-forward form with the first integrator taking U[n-1] - Y[n-1] and U
        added to V2 through an unswitched 100 fF capacitor.
-     - The converter prints the peaks of V1 and V2. The model's transfer and
-       sample-by-sample check are not run, because the model is not built yet.
+     - The converter prints the peaks of V1 and V2. make model-dr3 checks
+       Y - X - (1 - z^-1)^2 E2 clock by clock with the ideal parameters (largest
+       deviation 4.5e-10), and make model-stf prints the signal transfer at
+       0.1, 1, 2, 4 and 7.9 MHz (1.000, 1.014, 1.196, 2.486, 4.971), as the
+       half-clock skew predicts (doc/model.rst). The two-tone run is not made.
    * - DR4
      - The loop benches cannot find a real operating point, and the first
        integrator's feedback factor rises from 0.31 to 0.82 in P1.
@@ -63,15 +66,20 @@ keeps each finding, its severity, the fix, and the test or run that covers it.
      - D1 registered at the rising edge of P2; the units and COARSE come from
        the registered code, FINE registered at P1.
      - The converter counts, at the end of every P2, the units at VREFP against
-       the code on the pins and prints unit_count_errors, at every corner in
-       both speeds (CI); every run so far gave 0.
+       the code on the pins and prints unit_count_errors, and with the logic in
+       the loop through d_cosim it checks that the units are the run that
+       starts where the previous one ended (rotation_errors), at every corner
+       in both speeds (CI).
    * - DR6
      - The quantizer overloads above 13/16 of full scale, so full scale cannot
        be converted.
      - serious, accepted
      - Full scale stays the reference and the datasheet states the stable
        range; an overload detector clears the integrators.
-     - Not run: the overload detector and the model are not built yet.
+     - make model-overload: a DC input of 13/16 never trips the detector, and
+       after the 100-clock burst of 1.2 of full scale the model converts again
+       within 18 clocks; the logic bench holds the same cases in RTL. The
+       transistor run of the burst (make overload-burst) is not run yet.
    * - DR7
      - The 128-clock transistor runs and the rest of CI do not fit in time.
      - serious
@@ -108,15 +116,19 @@ keeps each finding, its severity, the fix, and the test or run that covers it.
      - The 67 dB stretch row is out of reach: quantization alone gives 67.15 dB.
      - minor
      - None by design; the stretch row stays printed as unmet.
-     - Not run: the model is not built yet.
+     - make model-ideal gives 66.7 dB in both bands with noise and mismatch
+       off (a 4096-clock record); the model bench with both on gives the
+       sndr_500k_stretch figure at every corner (CI).
    * - R1
      - An overload rule on the coarse code alone trips inside the stable range
        (a DC input of 13/16 keeps D1 at +3/4 on every clock).
      - serious
      - Trip only when the whole code Y stays at +15/16 or -15/16 for four
        clocks.
-     - Not run: the overload detector is not built yet; the rule is in its
-       open item.
+     - The detector trips on the whole code at +-15/16 for four clocks and
+       ignores the 16 clocks after a reset or a clear (design notes). The logic
+       bench runs DC inputs of +-13/16 and nearby levels for 2000 clocks each
+       with no trip (make logic, CI).
    * - R2
      - Clearing the second integrator leaves the input charge on the
        unswitched input capacitors, so after release V2 is 0 instead of U/2 and
@@ -133,7 +145,12 @@ keeps each finding, its severity, the fix, and the test or run that covers it.
      - serious
      - The model bench draws the unit capacitors from the kit's mismatch model
        with fixed seeds and drives them through the rotation RTL.
-     - Not run: the model and the rotation are not built yet.
+     - The model bench draws both capacitors of every unit from the kit's MIM
+       mismatch and the comparator offsets from their measured sigma, over six
+       fixed seeds, and drives the units through rtl/ovadsm_logic.sv (CI). make
+       model-pointer: a pointer that never moves gives 60.3 dB and one that
+       wraps at 16 gives 16.7 dB, against 64.7 dB with the real rotation, on
+       the budget parameters.
    * - R4
      - COARSE and FINE belong to different samples for half of each clock.
      - serious
@@ -287,5 +304,5 @@ converter_ramp --corner C`); "CI" names the rows that `.ci/run` judges.
        window, and a unit's spread is that of two capacitors.
      - minor
      - The flash takes its reference in P1 and tracks V2 in P2. The model
-       that draws both capacitors of each unit is not built yet.
+       draws the P and N capacitor of each unit separately.
      - residue_settling rows (CI).

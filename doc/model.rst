@@ -170,7 +170,7 @@ the nine digits of the output file. The half-clock skew alone, Y − U −
 Results
 -------
 
-These figures come from the targets above on this commit. A 4096-clock
+These figures come from the targets above on commit ed12899. A 4096-clock
 record spreads by about ±0.4 dB, so the ideal channel reads 66.7 dB against
 the 67.1 dB of a long record.
 
@@ -178,11 +178,10 @@ the 67.1 dB of a long record.
 Run                                           Result
 ============================================= ===================================
 model-ideal, 16 MHz and 4 MHz                 66.68 dB and 66.70 dB
-model, budget file at 16 MHz, seeds 1 to 6    64.73 dB worst (64.73 to 67.49)
-model, budget file at 4 MHz, seeds 1 to 6     65.78 dB worst (65.78 to 66.41)
+model, budget file at 16 MHz, seeds 1 to 6    64.18 dB worst
 model-dr3                                     largest deviation 4.5e-10, half-clock skew alone 0.051 of full scale
-model-sweep, budget file, seed 1              peak 69.7 dB at −3 dBFS, 16.6 dB at 0 dBFS
-model-overload, 1.2 full-scale burst          15 clears, converting 6 clocks after the burst
+model-overload, 1.2 full-scale burst          5 clears, converting 18 clocks after the burst
+model-overload, DC at +-13/16                 no trip, mean within 0.00013 of full scale
 ============================================= ===================================
 
 The signal transfer follows the half-clock skew of the first integrator's
@@ -199,12 +198,11 @@ Fraction of clock    16 MHz                  4 MHz
 79/160               4.971, −34.8 deg        4.981, −34.7 deg
 ==================== ======================= ========================
 
-A DC input of 0.65 of full scale or more, applied when the integrators are
-clear, never converts. The first clock after a clear integrates the whole
-input, the code stays at its end for four clocks, and the detector clears the
-integrators again. With the detector disabled the same loop settles within
-12 clocks. The DC runs of model-overload read 0.687 and −0.669 for every
-level from 13/16 to full scale, and the 0 dBFS tone gives 16.6 dB.
+The detector first tripped on the start-up transient that follows a clear:
+a DC input of 0.65 of full scale or more never converted, because the first
+clock after a clear integrates the whole input and the code then stays at its
+end for up to ten clocks. The detector now ignores the 16 clocks after a reset
+or a clear, and the overload runs above hold.
 
 With the budget file, a single capacitor off its drawn value gives:
 
@@ -232,14 +230,14 @@ parked unit at twice       65.72
 ========================== =========
 
 A pointer fault in a scratch copy of the logic, with the budget file at
-16 MHz, gives the following. The wrapping pointer still averages nearly as
-well as the real one, so its SNDR passes and only the pointer check
-(model_logic_errors, which fails the run) catches it.
+16 MHz, gives the following (model-pointer on the logic as it is now, before
+the model's reset was aligned with the bench). The pointer check
+(model_logic_errors, which fails the run) catches both as well.
 
 ========================== ========= ==============================
 Logic                      SNDR, dB  Pointer and unit-count errors
 ========================== ========= ==============================
 real rotation              64.73     0
 pointer never moves        60.31     24942
-pointer wraps at 16        64.24     11730
+pointer wraps at 16        16.68     11065
 ========================== ========= ==============================

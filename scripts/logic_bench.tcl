@@ -48,7 +48,47 @@ proc run_test {name figure} {
     return $value
 }
 
+# Run the block inside the model's loop, ideal channel, noise and mismatch off: every
+# code, unit count and pointer step must agree with the model's own quantizer, and the
+# detector must stay quiet at the edge of the stable range and on a -6 dBFS tone
+proc run_model_case {name args} {
+    global root work broken
+    set image [file join $work ovadsm_model.vvp]
+    if {![file exists $image]} {
+        puts "compiling the model with the block"
+        if {[catch {exec iverilog -g2012 -o $image [file join $root model ovadsm_model.sv] \
+                        [file join $root rtl ovadsm_logic.sv] >& [file join $work model.compile.log]}]} {
+            puts "error: the model does not compile"
+            set broken 1
+            return 1000
+        }
+    }
+    puts "running the model: $name"
+    set output [file join $work model_$name.txt]
+    if {[catch {exec vvp -n $image +params=[file join $root tests cases model_params_ideal.txt] \
+                    +out=$output +noise=0 +mismatch=0 +seed=1 {*}$args 2>@1} log]} {
+        puts $log
+        puts "error: the model stopped in case $name"
+        set broken 1
+        return 1000
+    }
+    set count 0
+    foreach figure {model_code_errors model_unit_count_errors model_pointer_errors model_overload_clocks} {
+        if {![regexp "$figure = (\\d+)" $log -> value]} {
+            puts "error: the model printed no $figure in case $name"
+            set broken 1
+            return 1000
+        }
+        if {$value > 0} {puts "FAIL model case $name: $figure = $value"}
+        incr count $value
+    }
+    return $count
+}
+
 set failures [run_test logic_tb failures]
+incr failures [run_model_case dc_13_16 +clocks=600 +input=dc +level=0.8125]
+incr failures [run_model_case dc_minus_13_16 +clocks=600 +input=dc +level=-0.8125]
+incr failures [run_model_case tone +clocks=600 +input=tone +amplitude_dbfs=-6]
 set unknowns [run_test reset_tb reset_unknowns]
 puts "failures = $failures"
 puts "reset_unknowns = $unknowns"

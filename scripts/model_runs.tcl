@@ -74,8 +74,8 @@ proc runner {params args} {
 }
 
 set bands {
-    16MHz {rate 16e6 band 500e3 ideal model_params_ideal.txt budget model_params_budget.txt}
-    4MHz {rate 4e6 band 125e3 ideal model_params_ideal_lowpower.txt budget model_params_budget_lowpower.txt}
+    16MHz {rate 16e6 band 500e3 ideal model_params_ideal.txt budget model_params_budget.txt measured model_params_tt.txt}
+    4MHz {rate 4e6 band 125e3 ideal model_params_ideal_lowpower.txt budget model_params_budget_lowpower.txt measured model_params_tt_lowpower.txt}
 }
 
 switch -- $task {
@@ -101,7 +101,7 @@ switch -- $task {
         }
     }
     sweep {
-        # SNDR against amplitude, budget channel, seed 1, tone in bin 41
+        # SNDR against amplitude, parameters measured at tt, seed 1, tone in bin 41
         compile
         set csv [open [file join $work sweep.csv] w]
         puts $csv "band,amplitude_dbfs,sndr_db"
@@ -109,7 +109,7 @@ switch -- $task {
             dict with settings {}
             set frequency [expr {41 * $rate / 4096}]
             for {set level -60} {$level <= 0} {incr level 3} {
-                set file [model sweep_${name}_$level $budget +clocks=4160 +input=tone +amplitude_dbfs=$level \
+                set file [model sweep_${name}_$level $measured +clocks=4160 +input=tone +amplitude_dbfs=$level \
                               +frequency_hz=$frequency +seed=1]
                 set figure [sndr $file $rate $band 41]
                 puts "sweep $name $level dBFS: sndr_db = $figure"
@@ -119,7 +119,7 @@ switch -- $task {
         }
         close $csv
         puts [figures plot [file join $work sweep.csv] [file join $work sweep.png] \
-                  --title "ovadsm model, budget channel, seed 1"]
+                  --title "ovadsm model, parameters measured at tt, seed 1"]
     }
     overload {
         # Burst of 1.2 of full scale for 100 clocks, then the -6 dBFS tone

@@ -128,6 +128,11 @@ xi1 INP INN V1P V1N V1P V1N SUMP SUMN CMC VBP VREFP VREFN VCM VCMI IB1 LOWPOWER
 cl2p V1P VCMI 100f
 cl2n V1N VCMI 100f
 
+* Guide the operating point to the OTAs' working cascode bias. Without it the
+* operating point of this deck did not converge in 30 minutes at ss, -40 C and
+* quarter bias. The name without a dot is the extracted first integrator's.
+.nodeset v(xi1.xota.vcn)=1.0 v(xi1.xota_vcn)=1.0
+
 .options klu
 
 .control

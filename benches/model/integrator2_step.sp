@@ -60,6 +60,11 @@ xres V2P V2N RP RN RP RN D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5 T4 T8 T12 VCM
 
 * Start the CMFB node near its bias.
 .ic v(xi2.cmca)=0.8
+* Guide the operating point to the OTAs' working cascode bias. Without it the
+* operating point of this deck did not converge in 30 minutes at ss, -40 C and
+* quarter bias. The name without a dot is the extracted first integrator's.
+.nodeset v(xi2.xota.vcn)=1.0
+
 .options klu
 
 .control

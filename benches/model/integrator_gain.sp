@@ -80,6 +80,11 @@ rhbp HBP xi2.sump 1e12 noisy=0
 rhbn HBN xi2.sumn 1e12 noisy=0
 rhbc HBC xi2.cmca 1e12 noisy=0
 
+* Guide the operating point to the OTAs' working cascode bias. Without it the
+* operating point of this deck did not converge in 30 minutes at ss, -40 C and
+* quarter bias. The name without a dot is the extracted first integrator's.
+.nodeset v(xi1.xota.vcn)=1.0 v(xi1.xota_vcn)=1.0 v(xi2.xota.vcn)=1.0
+
 .options klu
 
 .control

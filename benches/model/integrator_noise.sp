@@ -89,6 +89,11 @@ bqp QP 0 v = (v(xi1.bp0) + v(xi1.bp1) + v(xi1.bp2) + v(xi1.bp3) + v(xi1.bp4) + v
 bqn QN 0 v = (v(xi1.bn0) + v(xi1.bn1) + v(xi1.bn2) + v(xi1.bn3) + v(xi1.bn4) + v(xi1.bn5) + v(xi1.bn6) + v(xi1.bn7) + v(xi1.bn8) + v(xi1.bn9) + v(xi1.bn10) + v(xi1.bn11) + v(xi1.bn12) + v(xi1.bn13) + v(xi1.bn14) + v(xi1.bn15))/16 - v(xi1.topn)
 
 * Use the default solver, because KLU breaks .noise.
+* Guide the operating point to the OTAs' working cascode bias. Without it the
+* operating point of this deck did not converge in 30 minutes at ss, -40 C and
+* quarter bias. The name without a dot is the extracted first integrator's.
+.nodeset v(xi1.xota.vcn)=1.0 v(xi1.xota_vcn)=1.0 v(xi2.xota.vcn)=1.0
+
 .options itl1=500
 
 .control
