@@ -12,23 +12,24 @@ follows Y = X + (1 - z^-1)^2 E2.
 
 ```
             +-----------+  V1  +-----------+  V2 = W/2
- INP/INN -->|integrator1|----->|integrator2|----------+----------------+
+INP/INN --->|integrator1|----->|integrator2|----------+----------------+
    U        | 16 Cu/side|      | C2, C3,   |          |                |
             | Ci1 = 8 Cu|   U->| 100 fF U  |          v                v
             +-----------+      +-----------+   +-------------+  +-------------+
-               ^  15 units at VREFP/VREFN      | coarse flash|  |  residue    |
-               |  (12 coarse, 3 fine)          | 6 StrongARM |->|  amplifier  |
+               ^  15 units at VREFP or VREFN   | coarse flash|  |  residue    |
+               |                               | 6 StrongARM |->|  amplifier  |
                |                               +-------------+  |  gain 4     |
-               |       D1 registered at P2            |         +-------------+
-               +-------------------------------------+                |  R
-               |                                                       v
-               |                F0..F2 during P2               +-------------+
-               +-----------------------------------------------| fine flash  |
-                                                               | 3 StrongARM |
-                                                               +-------------+
-  COARSE[5:0] = D1 registered again at P1, FINE[2:0] registered at P1
-  clock generator (P1, P2, early copies), constant-gm bias with VCMI,
-  16-segment res_high_po reference ladder
+               |                                      | D1      +-------------+
+               |    +-----------------------+         |                |  R
+               +----| logic: rotation, code, |<--------+                v
+                    | overload, CIC by 16    |<--- FINE ------- +-------------+
+                    +-----------------------+                  | fine flash  |
+                      |  Y[4:0], OVERLOAD,                     | 3 StrongARM |
+                      |  DATA[16:0], VALID                     +-------------+
+                      v
+
+clock generator (P1, P2 and early copies), constant-gm bias with VCMI,
+16-segment res_high_po reference ladder
 ```
 
 ## Results
