@@ -217,10 +217,23 @@ and the stretch row stays printed as unmet with its figure.
 Plots
 -----
 
+The spectra come from `make plots` on the parameters that the model bench
+measured at tt in the CI run of ed12899 (seed 1, 4096 clocks, Hann window).
+The in-band floor is the model's noise estimate, and the noise rises out of
+band with the second-order shaping.
+
 .. image:: spectrum_500k.png
 
 .. image:: spectrum_125k.png
 
+SNDR against amplitude comes from an earlier `make model-sweep` on the
+budget parameter file (seed 1), before the model's reset was aligned with the
+bench. It peaks near −3 dBFS and falls at 0 dBFS, above the stable range.
+`make plots` redraws it from the tt parameters.
+
 .. image:: sndr_amplitude.png
+
+The drawn first integrator (`make layout-png`), 210 x 285 µm, with its
+common-centroid array of 12 x 4 units inside a ring of dummies:
 
 .. image:: integrator1_layout.png
