@@ -66,22 +66,23 @@ Rows of the project's own:
 | Units at VREFP against the code, every clock | 0 | 0, except one bubble at clock 2 at ss_cold in quarter bias | schematic with the logic | open |
 | Rotation: units are the run that starts where the last ended | 0 | 0 on the DC input | schematic with the logic | met |
 | Quantizer error e2 | at most 1.5 LSB | 1.25 LSB | schematic | met |
-| Second integrator's fitted step | at most 5 % | 11.07 % at ss_cold, 16 MHz (3.02 % and less elsewhere) | schematic | open |
+| Second integrator's fitted step | at most 5 % | 11.07 % at ss_cold, 16 MHz, on the DC input, 18.15 % on the ramp (3.44 % and less in quarter bias and at tt) | schematic | open |
 | V2 settling | at most 2 % | 7.24 % at ss_cold, 16 MHz (0.80 % and less elsewhere) | schematic | open |
-| Model against transistors on the ramp, running sums | at most 4 LSB | 4 LSB at tt in quarter bias, 2 LSB elsewhere (tt and ss_hot; the other corners had not finished) | model and schematic | met where run |
+| Model against transistors on the ramp, running sums | at most 4 LSB | 4 LSB at tt in quarter bias, 2 LSB elsewhere (no figure at ss_cold or ff_hot in quarter bias) | model and schematic | met where run |
 | Logic bench, failures, and reset test, unknown outputs | 0 and 0 | 0 and 0 | RTL in Icarus | met |
 | Routed logic: violations; setup and hold slack, slow and fast, 5 % derate | 0; at least 0 ns | 0 violations; setup 0.321 and 3.591 ns, hold 0.764 and 0.207 ns (`signoff sim signoff/ovadsm.toml flow`) | OpenROAD flow | met |
 
-The ramp across every coarse threshold (converter_ramp) had finished at tt and
-ss_hot in both speeds when this commit was made: 0 unit-count and rotation
-errors, e2 at most 1.06 LSB, and the model's running sum within 2 to 4
-sixteenths of the transistors' with its own e2 at most 1.00 LSB. At ss_hot and
-16 MHz the second integrator's fitted step reads 13.2 % and V2 settling 7.2 %,
-as on the DC input. In the same run the model comparison in the post script
-of the runs at ss_cold in quarter bias did not finish: its block run for the
-first integrator's gain found no operating point in 30 minutes. The deck now
-guides the operating point (commit after ed12899) and converges in seconds
-there, but that fix has not been through CI.
+On the ramp across every coarse threshold (converter_ramp, every corner and
+speed) the units were right at every clock, with 0 unit-count and rotation
+errors and e2 at most 1.07 LSB. The model's running sum stayed within 2 to 4
+sixteenths of the transistors', and its own e2 was at most 1.00 LSB, wherever
+the comparison finished. At 16 MHz the second integrator's fitted step reads
+18.2 % at ss_cold and 13.2 % at ss_hot, and V2 settling 9.5 % and 7.2 %, as on
+the DC input. In the same run the model comparison in the post script of the
+runs at ss_cold in quarter bias did not finish: its block run for the first
+integrator's gain found no operating point in 30 minutes. The deck now guides
+the operating point (commit after ed12899) and converges in seconds there,
+but that fix has not been through CI.
 
 signoff/pending lists every row that is not met, with its figure and
 reason. The four rows of the first integrator's loop bench print failing values
