@@ -163,9 +163,9 @@ Coarse comparator offset sigma                      at most 8 mV   4.56 mV (30 s
 Power at 16 MHz, tt                                 at most 7 mW   2.43 mW                                 schematic, CI
 Power at 4 MHz, tt (stretch)                        at most 1.5 mW 0.80 mW                                 schematic, CI
 Bias start-up after a 1 µs ramp                     at most 10 µs  0 µs                                    schematic, CI
-Integrator OTA start-up after a 1 µs ramp           at most 10 µs  0.17 µs at ss_cold                      schematic, ota_startup bench
-Logic bench failures, reset test unknown outputs    0, 0           0, 0                                    RTL, logic bench
-Routed logic, violations and worst slack (5 %)      0, at least 0  0; setup 0.321 ns, hold 0.207 ns        flow bench
+Integrator OTA start-up after a 1 µs ramp           at most 10 µs  5.28 µs at ss_hot, quarter bias         schematic, CI
+Logic bench failures, reset test unknown outputs    0, 0           0, 0                                    RTL, CI
+Routed logic, violations and worst slack (5 %)      0, at least 0  0; setup 0.340 ns, hold 0.209 ns        OpenROAD flow, CI
 =================================================== ============== ======================================= ============
 
 The SNDR rows miss at ff_hot and in quarter bias. There the model's OTA noise

@@ -62,7 +62,7 @@ Rows of the project's own:
 
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
-| Integrator OTA start-up after a 1 us ramp | at most 10 us | 0.17 us at ss_cold in quarter bias (`signoff sim signoff/ovadsm.toml ota_startup --corner ss_cold`) | schematic | met |
+| Integrator OTA start-up after a 1 us ramp | at most 10 us | 5.28 us at ss_hot in quarter bias (0.17 us and less elsewhere) | schematic | met |
 | Units at VREFP against the code, every clock | 0 | 0, except one bubble at clock 2 at ss_cold in quarter bias | schematic with the logic | open |
 | Rotation: units are the run that starts where the last ended | 0 | 0 on the DC input | schematic with the logic | met |
 | Quantizer error e2 | at most 1.5 LSB | 1.25 LSB | schematic | met |
@@ -70,7 +70,7 @@ Rows of the project's own:
 | V2 settling | at most 2 % | 7.24 % at ss_cold, 16 MHz (0.80 % and less elsewhere) | schematic | open |
 | Model against transistors on the ramp, running sums | at most 4 LSB | 4 LSB at tt in quarter bias, 2 LSB elsewhere (no figure at ss_cold or ff_hot in quarter bias) | model and schematic | met where run |
 | Logic bench, failures, and reset test, unknown outputs | 0 and 0 | 0 and 0 | RTL in Icarus | met |
-| Routed logic: violations; setup and hold slack, slow and fast, 5 % derate | 0; at least 0 ns | 0 violations; setup 0.321 and 3.591 ns, hold 0.764 and 0.207 ns (`signoff sim signoff/ovadsm.toml flow`) | OpenROAD flow | met |
+| Routed logic: violations; setup and hold slack, slow and fast, 5 % derate | 0; at least 0 ns | 0 violations; setup 0.340 and 3.370 ns, hold 0.764 and 0.209 ns | OpenROAD flow | met |
 
 On the ramp across every coarse threshold (converter_ramp, every corner and
 speed) the units were right at every clock, with 0 unit-count and rotation
