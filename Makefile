@@ -59,6 +59,7 @@ test:
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/integrator1.toml
 
 clean:
 	rm -rf build
