@@ -429,3 +429,26 @@ Characterisation decks without an operating point
    operating point in 30 minutes at ss, -40 C and quarter bias, both in the
    model bench and in the converter's model comparison. With the nodeset back
    the deck converges in seconds there. That fix has not been through CI.
+
+Model started a clock out of step with the bench
+   The model released its reset in P1 of its third clock and integrated the
+   code it had made while cleared, so its first clocks sat at -15/16 with V2
+   near -1 V on the ramp, where the transistors gave -11/16 with V2 at U/2.
+   The first comparison read 1.7 % and a running-sum difference of 26
+   sixteenths at tt. The model now releases the reset in the middle of the
+   second clock's P2, as the bench does, and a P2 that starts under a clear
+   transfers nothing. The same ramp then agrees within 2 sixteenths.
+
+Residue deck's first decision
+   The model's residue deck read its gain from its first two clocks. At
+   ff_hot and in quarter bias at ss_hot the flash's first decision after
+   start-up came out as code 3 for V2 = +0.14 V, because its gates take their
+   first tap charge in that P1, so the deck printed its failing value. It now
+   reads the gain from clocks 2 and 3 and uses clock 1 only to warm the flash.
+
+Capacitor ratios counted twice in the model
+   The block runs took the step coefficients against the drawn ratios (16 Cu
+   over Ci1 = 2, C3 and C2 over Ci2 = 1/4), and the model applies the netlist
+   ratios again, so a doubled C3 read as an integrator gain of 1.66 and the
+   characterisation refused it instead of moving the model. The coefficients
+   are now referred to the capacitors read from the netlist.
