@@ -32,10 +32,35 @@ foreach ph 1 2
         let fine = held - coarse
         alterparam f{$node}h = $&coarse
         alterparam f{$node}l = $&fine
+        set f{$node}1 = "$&fine"
       end
       alterparam dcfix = 1
       reset
       op
+      * At 105 C about 10 pA leak from each summing node through its 1 TOhm hold,
+      * and the fixed hold then lands the output up to 17 mV from where the
+      * controlled one had it. Secant steps on the held difference, from a 1 uV
+      * trial and at most four more, bring it back.
+      let miss = v(OUTP) - v(OUTN) - ($target)
+      set m0 = "$&miss"
+      set p0 = 0
+      set p1 = 1e-6
+      set steps = 0
+      while (abs(miss) > 0.002) & ($steps < 5)
+        let fp = $fap1 + $p1/2
+        let fn = $fan1 - $p1/2
+        alterparam fapl = $&fp
+        alterparam fanl = $&fn
+        reset
+        op
+        let miss = v(OUTP) - v(OUTN) - ($target)
+        let next = $p1 - miss*($p1 - $p0)/(miss - $m0)
+        set m0 = "$&miss"
+        set p0 = $p1
+        set p1 = "$&next"
+        let count = $steps + 1
+        set steps = "$&count"
+      end
       let vout = v(OUTP) - v(OUTN)
       let vocm = (v(OUTP) + v(OUTN))/2
       let vicm = (v({$sump}) + v({$sumn}))/2

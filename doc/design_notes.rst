@@ -403,24 +403,53 @@ XSPICE devices cost time points
    655 time points and 63 s.
 
 Model SNDR at ff and in quarter bias
-   With parameters measured at each corner the model gives 64.0 to 64.9 dB in
+   With parameters measured at each corner the model gave 64.0 to 64.9 dB in
    the 500 kHz band at tt, ss_hot and ss_cold, but 63.85 dB at ff_hot, and in
    the 125 kHz band 63.54 dB at tt and 62.28 dB at ff_hot (CI run of
-   ed12899). The largest term is the OTA noise estimate, the first
-   integrator's output noise from .noise integrated over frequency and
-   referred to the input: 0.31 to 0.63 mV per sample against 89 to 107 uV of
-   kT/C. Its referral uses a feedback factor of 0.53 measured in a static P2,
-   where the plan has 0.31, and it counts 15 times the in-band flicker share.
-   Neither is confirmed, and no design change is tried yet; both rows stay
-   open.
+   ed12899). The largest term was the OTA noise estimate, 0.31 to 0.63 mV per
+   sample at the input against 89 to 107 uV of kT/C.
+
+   Attempt 1, the noise measure. The estimate took the first integrator's
+   output noise in a static P2 to the input through a feedback factor of
+   0.53, read as the summing nodes over the feedback nets with a source
+   between V1 and the feedback nets. That source moves V1 about 500 times
+   more than the feedback nets, so about 0.5 fF from V1 to the summing nodes
+   read as 0.53, above the capacitors' own bound of 0.4/(0.4 + 0.8) = 1/3.
+   The deck now takes the noise across the input units in P2, the charge that
+   they take away, and the feedback factor from a current into the outputs,
+   which moves V1 and the feedback nets together: 0.26 at ff_hot, so the
+   summing node holds about 0.27 pF of parasitic capacitance, counted whole
+   through (Cs + Cp)/Cs. The estimate fell to 0.32 and 0.29 mV per sample at ff_hot in the two modes
+   (signoff sim of the model bench, this fix's commit), and the model reads
+   64.30 dB at ff_hot in full bias and 63.92 dB in quarter bias, 64.19 dB at
+   ss_hot, 64.48 dB at ss_cold and 64.89 dB at tt in quarter bias. The rows
+   still miss at ff_hot in quarter bias.
+
+   Read from the model at that corner (scripts/run_model.tcl with the
+   plusargs +noise=0 and +mismatch=0, six seeds): 66.63 dB with neither,
+   65.16 to 67.10 dB without noise and 64.51 to 66.19 dB without mismatch.
+   Without the unit capacitors' mismatch alone the worst seed reads 64.81 dB,
+   without the comparators' offsets 63.94 dB. The unit mismatch after
+   rotation costs more than the first-order shaping of data-weighted
+   averaging predicts; that is not analysed yet.
 
 First integrator's loop bench at ss_hot
    In the CI run of ed12899 the first integrator's loop bench printed its
    failing values at ss_hot in both bias modes. Four of its 22 operating
    points in P1 ended 10 to 17 mV from their output targets, beyond the
-   bench's 10 mV gate, so it reported no margin. The same bench passed at
-   ss_hot before the start-up device was drawn, with 84.8 degrees. Its cause
-   is not analysed yet; the four rows stay open.
+   bench's 10 mV gate, so it reported no margin. The bench finds the balance
+   with a high-gain copy of the switched-capacitor equilibrium driving each
+   summing node through 1 TOhm, then fixes those drives for the ac runs. At
+   105 C about 10.7 pA leak from each summing node, so each drive sits near
+   11 V, and the operating point with the drives fixed came back with V1
+   off its target, although the first one had met it exactly (read from a
+   copy of the run deck that prints both). Tighter tolerances (reltol 1e-6,
+   abstol 1e-15) moved the miss from -10 to -15 mV, and tighter still the
+   operating point did not converge. The bench now corrects the fixed
+   difference of the two drives by secant steps, from a 1 uV trial and at
+   most four more, until V1 is within 2 mV of its target. signoff sim of
+   integrator1_loop then gives 74.6 to 75.9 degrees, 47.9 dB and more and
+   3.0 mV and less at tt, ss_hot, ss_cold and ff_hot in both bias modes.
 
 Characterisation decks without an operating point
    Without a start-up device the characterisation decks were given a

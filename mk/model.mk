@@ -3,7 +3,7 @@
 MODEL_DIR := build/model
 MODEL_PARAMS ?= tests/cases/model_params_budget.txt
 
-.PHONY: model model-test model-dr3 model-stf model-sweep model-overload model-ideal model-pointer model-slips
+.PHONY: model model-test model-dr3 model-twotone model-stf model-sweep model-overload model-ideal model-pointer model-slips
 
 # SNDR over six seeds at -6 dBFS, the worst printed last, for example
 # make model MODEL_PARAMS=tests/cases/model_params_budget_lowpower.txt
@@ -15,6 +15,10 @@ model-test:
 
 model-dr3:
 	tclsh scripts/model_runs.tcl dr3 $(MODEL_DIR)/dr3
+
+# A -6 dBFS tone with a -12 dBFS adjacent tone at 1 MHz, 2 MHz and near half the clock rate
+model-twotone:
+	tclsh scripts/model_runs.tcl twotone $(MODEL_DIR)/twotone
 
 model-stf:
 	tclsh scripts/model_runs.tcl stf $(MODEL_DIR)/stf

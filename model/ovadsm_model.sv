@@ -19,6 +19,7 @@ module ovadsm_model;
     int clocks, seed, mismatch_seed, noise_seed;
     bit noise_on, mismatch_on;
     real level, amplitude_dbfs, amplitude, frequency, ramp_from, ramp_to;
+    real amplitude2_dbfs, amplitude2, frequency2;
     int ramp_start, ramp_stop, burst_start, burst_clocks, slip_unit;
     real burst_level, slip_factor;
     real input_table[$];
@@ -160,8 +161,10 @@ module ovadsm_model;
         return (row + 1.0) * period - GAP;
     endfunction
 
+    // the tone, and the second (adjacent) tone where +tone2_dbfs is given
     function automatic real tone(input real t);
-        return amplitude * $sin(2.0 * 3.14159265358979323846 * frequency * t * 1e-9);
+        return amplitude * $sin(2.0 * 3.14159265358979323846 * frequency * t * 1e-9)
+               + amplitude2 * $sin(2.0 * 3.14159265358979323846 * frequency2 * t * 1e-9);
     endfunction
 
     function automatic real input_at(input real t);
@@ -260,6 +263,8 @@ module ovadsm_model;
         if (!$value$plusargs("level=%f", level)) level = 0.0;
         if (!$value$plusargs("amplitude_dbfs=%f", amplitude_dbfs)) amplitude_dbfs = -6.0;
         if (!$value$plusargs("frequency_hz=%f", frequency)) frequency = 160156.25;
+        if (!$value$plusargs("tone2_dbfs=%f", amplitude2_dbfs)) amplitude2_dbfs = -1000.0;
+        if (!$value$plusargs("tone2_hz=%f", frequency2)) frequency2 = 0.0;
         if (!$value$plusargs("ramp_from=%f", ramp_from)) ramp_from = -0.8;
         if (!$value$plusargs("ramp_to=%f", ramp_to)) ramp_to = 0.8;
         if (!$value$plusargs("ramp_start=%d", ramp_start)) ramp_start = 8;
@@ -273,6 +278,7 @@ module ovadsm_model;
         if (!$value$plusargs("slip_factor=%f", slip_factor)) slip_factor = 1.0;
         if (clocks < 4) $fatal(1, "+clocks must be at least 4");
         amplitude = 10.0 ** (amplitude_dbfs / 20.0);
+        amplitude2 = amplitude2_dbfs > -999.0 ? 10.0 ** (amplitude2_dbfs / 20.0) : 0.0;
         if (input_kind == "dc") kind = DC;
         else if (input_kind == "tone") kind = TONE;
         else if (input_kind == "ramp") kind = RAMP;

@@ -474,13 +474,16 @@ if {"coarse" in $parts || "fine" in $parts} {
 }
 
 # Noise per sample, referred to U. ngspice has no periodic noise analysis, so both are
-# estimates from .noise in a static phase. The sampled input charge is integrated over
-# every frequency (kT/C). The OTA's noise at V1 in P2 is taken to the input through the
-# feedback factor, as a noise voltage at the summing node leaves (Cs + Cp)/Ci of it on the
-# integrator and the signal gain is Cs/Ci. The white part is integrated over every
-# frequency, where sampling folds it into the band. The flicker excess above the white
-# floor in the band (from 1 kHz) is weighted by the oversampling ratio of 16, so that a
-# white per-sample noise of the model carries the same in-band power.
+# estimates from .noise in a static phase, each the noise across the input units, whose
+# charge is the sample: in P1 (kT/C of the input) integrated over every frequency, and
+# in P2, where the OTA, the summing-node switches and the references act. The charge
+# that the input units take away in P2 carries their noise, and the parasitic Cp at the
+# summing node adds Cp/Cs of it as the node moves between phases; (Cs + Cp)/Cs is the
+# upper bound, taken whole. Cp comes from the feedback factor Ci/(Ci + Cs + Cp). The
+# white part is integrated over every frequency, where sampling folds it into the
+# band. The flicker excess above the white floor in the band (from 1 kHz) is weighted
+# by the oversampling ratio of 16, so that a white per-sample noise of the model
+# carries the same in-band power.
 part noise {
     set beta [figure integrator_noise int1_beta]
     set ci1 [dict get $values ci1_f]
@@ -489,7 +492,7 @@ part noise {
     set above [figure integrator_noise ota_above_v2]
     set flicker [figure integrator_noise ota_flicker_v2]
     set output [expr {$band + $above + 15 * $flicker}]
-    set referred [expr {$beta * ($cs1 + max($parasitic, 0)) / $cs1}]
+    set referred [expr {($cs1 + max($parasitic, 0)) / $cs1}]
     dict set values ota_noise_vrms [expr {sqrt($output) * $referred}]
     dict set values ktc_vrms [expr {sqrt([figure integrator_noise ktc_v2])}]
 }

@@ -1,7 +1,7 @@
 # Recorded model runs
 
 proc usage {} {
-    puts stderr "usage: model_runs.tcl dr3|stf|sweep|overload|ideal|pointer|slips WORK"
+    puts stderr "usage: model_runs.tcl dr3|twotone|stf|sweep|overload|ideal|pointer|slips WORK"
     exit 2
 }
 
@@ -85,6 +85,22 @@ switch -- $task {
         set file [model dr3 model_params_ideal.txt +clocks=4160 +input=tone +amplitude_dbfs=-6 \
                       +frequency_hz=500e3 +noise=0 +mismatch=0]
         puts [figures dr3 $file]
+    }
+    twotone {
+        # A -6 dBFS tone in the band (bin 41) with a -12 dBFS adjacent tone at 1 MHz,
+        # 2 MHz and near half the clock rate (bins 256, 512 and 2022 of 4096), ideal
+        # channel: the loop equation sample by sample, the peaks of V1 and V2, the fine
+        # quantizer's largest error and the in-band SNDR
+        compile
+        foreach bin {256 512 2022} {
+            set adjacent [expr {$bin * 16e6 / 4096}]
+            set file [model twotone_$bin model_params_ideal.txt +clocks=4160 +input=tone \
+                          +amplitude_dbfs=-6 +frequency_hz=[expr {41 * 16e6 / 4096}] \
+                          +tone2_dbfs=-12 +tone2_hz=$adjacent +noise=0 +mismatch=0]
+            puts [format "twotone, adjacent tone at %.4g MHz:" [expr {$adjacent / 1e6}]]
+            puts [figures dr3 $file]
+            puts "sndr_db = [sndr $file 16e6 500e3 41]"
+        }
     }
     stf {
         # Signal transfer at fixed fractions of the clock, ideal channel at -20 dBFS

@@ -59,6 +59,8 @@ xi1 INP INN OUTP OUTN FBP FBN S1P S1N C1 B1 VREFP VREFN VCM VCMI IB_INT1 LOWPOWE
 + NHB0 NHB1 NHB2 NHB3 NHB4 NHB5 NHB6 NHB7 NHB8 NHB9 NHB10 NHB11 NHB12 NHB13 NHB14 VDD VSS integrator1
 vprp OUTP FBP dc 0 ac 0
 vprn OUTN FBN dc 0 ac 0
+iprp 0 OUTP dc 0 ac 0
+iprn 0 OUTN dc 0 ac 0
 
 * second integrator with its own loop closed
 xi2 OUTP OUTN INP INN V2P V2N V2P V2N VCM VCMI IB_INT2 LOWPOWER
@@ -84,7 +86,7 @@ rhbp HBP xi2.sump 1e12 noisy=0
 rhbn HBN xi2.sumn 1e12 noisy=0
 rhbc HBC xi2.cmca 1e12 noisy=0
 
-* charge of the input units of each side in P1, as the mean unit voltage
+* charge of the input units of each side, as the mean unit voltage
 bqp QP 0 v = (v(xi1.bp0) + v(xi1.bp1) + v(xi1.bp2) + v(xi1.bp3) + v(xi1.bp4) + v(xi1.bp5) + v(xi1.bp6) + v(xi1.bp7) + v(xi1.bp8) + v(xi1.bp9) + v(xi1.bp10) + v(xi1.bp11) + v(xi1.bp12) + v(xi1.bp13) + v(xi1.bp14) + v(xi1.bp15))/16 - v(xi1.topp)
 bqn QN 0 v = (v(xi1.bn0) + v(xi1.bn1) + v(xi1.bn2) + v(xi1.bn3) + v(xi1.bn4) + v(xi1.bn5) + v(xi1.bn6) + v(xi1.bn7) + v(xi1.bn8) + v(xi1.bn9) + v(xi1.bn10) + v(xi1.bn11) + v(xi1.bn12) + v(xi1.bn13) + v(xi1.bn14) + v(xi1.bn15))/16 - v(xi1.topn)
 
@@ -129,19 +131,25 @@ foreach ph 2 1
   end
 
   if $ph = 2
-    * the first integrator's feedback factor at 1 kHz
-    alter vprp acmag = 1
-    alter vprn acmag = 1
-    alter vprn acphase = 180
+    * The first integrator's feedback factor at 1 kHz, from V1 to the summing
+    * nodes: a current into the outputs moves V1 and its feedback nets together,
+    * so the couplings from the outputs to the summing nodes count as they do
+    * for the OTA's noise. (A source between V1 and the feedback nets moves V1
+    * some 500 times more than the feedback nets, and 0.5 fF from V1 then
+    * reads as a feedback factor of 0.53, above the capacitors' bound of 1/3.)
+    alter iprp acmag = 1
+    alter iprn acmag = 1
+    alter iprn acphase = 180
     ac dec 10 1e3 1e4
-    let beta1 = mag((v(S1P) - v(S1N))/(v(FBP) - v(FBN)))
+    let beta1 = mag((v(S1P) - v(S1N))/(v(OUTP) - v(OUTN)))
     let int1_beta = beta1[0]
     echo "int1_beta = $&int1_beta"
-    alter vprp acmag = 0
-    alter vprn acmag = 0
+    alter iprp acmag = 0
+    alter iprn acmag = 0
 
-    * noise of V1 in P2, split at the band edge
-    noise v(OUTP, OUTN) vnin dec 20 1e3 1e10
+    * noise across the input units in P2, the charge they take away, split at
+    * the band edge
+    noise v(QP, QN) vnin dec 20 1e3 1e12
     setplot previous
     let spectrum = onoise_spectrum^2
     let f = real(frequency)
