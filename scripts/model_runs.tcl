@@ -88,16 +88,17 @@ switch -- $task {
     }
     twotone {
         # A -6 dBFS tone in the band (bin 41) with a -12 dBFS adjacent tone at 1 MHz,
-        # 2 MHz and near half the clock rate (bins 256, 512 and 2022 of 4096), ideal
-        # channel: the loop equation sample by sample, the peaks of V1 and V2, the fine
-        # quantizer's largest error and the in-band SNDR
+        # 2 MHz and near half the clock rate (bins 256, 512 and 2022 of 4096), and a
+        # -24 dBFS one near half the clock, ideal channel: the loop equation sample by
+        # sample, the peaks of V1 and V2, the fine quantizer's largest error and the
+        # in-band SNDR
         compile
-        foreach bin {256 512 2022} {
+        foreach {bin level} {256 -12 512 -12 2022 -12 2022 -24} {
             set adjacent [expr {$bin * 16e6 / 4096}]
-            set file [model twotone_$bin model_params_ideal.txt +clocks=4160 +input=tone \
+            set file [model twotone_${bin}_$level model_params_ideal.txt +clocks=4160 +input=tone \
                           +amplitude_dbfs=-6 +frequency_hz=[expr {41 * 16e6 / 4096}] \
-                          +tone2_dbfs=-12 +tone2_hz=$adjacent +noise=0 +mismatch=0]
-            puts [format "twotone, adjacent tone at %.4g MHz:" [expr {$adjacent / 1e6}]]
+                          +tone2_dbfs=$level +tone2_hz=$adjacent +noise=0 +mismatch=0]
+            puts [format "twotone, adjacent tone of %d dBFS at %.4g MHz:" $level [expr {$adjacent / 1e6}]]
             puts [figures dr3 $file]
             puts "sndr_db = [sndr $file 16e6 500e3 41]"
         }
