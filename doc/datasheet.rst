@@ -126,8 +126,14 @@ stable range it never trips.
 
 The signal transfer rises out of band, because the first integrator samples
 the input half a clock after the direct path. It is 2.5 at a quarter of the
-clock and 5.0 near half the clock, so an interferer there must stay below
-about −14 dBFS.
+clock and 5.0 near half the clock, so the in-band signal plus five times an
+interferer near half the clock must stay within the stable range: alone the
+interferer must stay below about −16 dBFS, and beside a −6 dBFS tone below
+about −24 dBFS. In `make model-twotone` (ideal channel, f14ae06) a −6 dBFS
+tone in the band keeps 67.16 dB beside a −12 dBFS tone at 1 MHz, 66.24 dB
+beside one at 2 MHz and 67.30 dB beside a −24 dBFS tone at 7.9 MHz, but a
+−12 dBFS tone at 7.9 MHz overloads the loop (e2 reaches 14 LSB, SNDR
+51.07 dB).
 
 Results
 -------
@@ -147,13 +153,13 @@ wire loads, and "extracted" from the drawn first integrator. Runs:
 =================================================== ============== ======================================= ============
 Row                                                 Limit          Result                                  Source
 =================================================== ============== ======================================= ============
-SNDR, 500 kHz band, −6 dBFS, worst corner           at least 64 dB 63.85 dB at ff_hot (64.02 to 64.86)     model, CI
-SNDR, 125 kHz band, −6 dBFS, worst corner           at least 64 dB 62.28 dB at ff_hot (63.54 at tt)        model, CI
-SNDR stretch, 500 kHz band                          67 dB          63.85 dB; 66.7 dB ideal                 model, CI and model-ideal
+SNDR, 500 kHz band, −6 dBFS, worst corner           at least 64 dB 64.30 dB at ff_hot (64.77 to 65.16)     model, sim 652ec53
+SNDR, 125 kHz band, −6 dBFS, worst corner           at least 64 dB 63.92 dB at ff_hot (64.19 to 64.89)     model, sim 652ec53
+SNDR stretch, 500 kHz band                          67 dB          64.30 dB; 66.7 dB ideal                 model, sim 652ec53 and model-ideal
 Model against transistors, 128-clock average        at most 0.5 %  0.098 %                                 model and schematic, CI
 Average against a quarter-scale DC input            at most 2 %    0.098 %                                 schematic, CI
-First integrator phase margin, both bias modes      at least 55°   73.7° (no figure at ss_hot)             extracted, CI
-First integrator common-mode margin                 at least 45°   89.0° (no figure at ss_hot)             extracted, CI
+First integrator phase margin, both bias modes      at least 55°   73.7° at ss_cold                        extracted, sim 652ec53
+First integrator common-mode margin                 at least 45°   84.8° at ss_hot                         extracted, sim 652ec53
 Second integrator phase margin                      at least 55°   83.1°                                   schematic, CI
 Second integrator common-mode margin                at least 45°   82.3°                                   schematic, CI
 Residue amplifier phase margin                      at least 55°   73.2°                                   schematic, CI
@@ -168,26 +174,31 @@ Logic bench failures, reset test unknown outputs    0, 0           0, 0         
 Routed logic, violations and worst slack (5 %)      0, at least 0  0; setup 0.340 ns, hold 0.209 ns        OpenROAD flow, CI
 =================================================== ============== ======================================= ============
 
-The SNDR rows miss at ff_hot and in quarter bias. There the model's OTA noise
-estimate (Noise, below) decides the figure, and that estimate is still open.
-The first integrator's loop bench printed no margin at ss_hot in the CI run,
-because 4 of its 22 operating points in P1 missed their output targets by 10
-to 17 mV; the margins of the other corners are 73.7° and more.
+"sim 652ec53" marks `signoff sim signoff/ovadsm.toml BENCH --corner C --at
+lowpower=0,1` of the model bench or of integrator1_loop at all four corners on
+commit 652ec53, after the CI run of ed12899. The SNDR in the 125 kHz band
+misses at ff_hot by 0.08 dB; it is the worst of six fixed seeds, whose spread
+at that corner is 63.92 to 64.81 dB. The signoff rows for SNDR take both
+speeds, so both stay open. The first integrator's loop bench printed no margin
+at ss_hot in the CI run of ed12899, because its held balance missed its
+operating points there (doc/design_notes.rst); with the correction of 652ec53
+its margins are 73.7° and more at every corner.
 
 Noise
 -----
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so noise is an estimate from .noise, taken by the model bench at
-each corner. The input sampling network gives kT/C of 89 µV rms per sample at tt and 107 µV at ff_hot
-referred to the input. The first integrator's OTA, with its output noise
-integrated over frequency and referred to the input through its feedback
-factor, gives 376 µV rms per sample at tt in full bias, 479 µV in quarter bias and 625 µV at ff_hot in quarter bias. Spread evenly over the Nyquist band, a
-fraction 1/16 of each falls in the signal band. The OTA figure is three to six
-times kT/C and sets the model's SNDR at ff_hot and in quarter bias. Its
-referral (a feedback factor of 0.53 measured in a static P2, against 0.31 in
-the plan) and its flicker share are not yet confirmed, so the SNDR rows that
-it decides stay open.
+each corner (sim 652ec53). Both figures are the noise across the input units,
+whose charge is the sample, referred to the input. In P1 the input sampling
+network gives kT/C of 89 µV rms per sample at tt and 107 µV at ff_hot. In P2
+the OTA, the summing-node switches and the references give 257 µV at tt in
+full bias, 244 µV in quarter bias and 316 µV at ff_hot in full bias, with the
+summing node's parasitic capacitance (about 0.27 pF, from a feedback factor of
+0.26 to 0.28) counted whole through (Cs + Cp)/Cs. The flicker excess in the band
+is weighted by the oversampling ratio. Spread evenly over the Nyquist band, a
+fraction 1/16 of each falls in the signal band. The OTA figure is about three
+times kT/C and, with the unit mismatch after rotation, sets the model's SNDR.
 
 Power
 -----
@@ -218,18 +229,19 @@ Plots
 -----
 
 The spectra come from `make plots` on the parameters that the model bench
-measured at tt in the CI run of ed12899 (seed 1, 4096 clocks, Hann window).
-The in-band floor is the model's noise estimate, and the noise rises out of
-band with the second-order shaping.
+measured at tt (sim 652ec53; tests/cases/model_params_tt.txt and
+model_params_tt_lowpower.txt), seed 1, 4096 clocks, Hann window. The in-band
+floor is the model's noise estimate, and the noise rises out of band with the
+second-order shaping.
 
 .. image:: spectrum_500k.png
 
 .. image:: spectrum_125k.png
 
-SNDR against amplitude comes from an earlier `make model-sweep` on the
-budget parameter file (seed 1), before the model's reset was aligned with the
-bench. It peaks near −3 dBFS and falls at 0 dBFS, above the stable range.
-`make plots` redraws it from the tt parameters.
+SNDR against amplitude comes from the same `make plots` (model-sweep on the
+tt parameters, seed 1, both bands). It reads 66.13 and 65.55 dB at −6 dBFS,
+peaks at −3 dBFS (69.51 and 69.32 dB) and falls to 13 dB at 0 dBFS, above
+the stable range of 13/16.
 
 .. image:: sndr_amplitude.png
 

@@ -420,7 +420,7 @@ Model SNDR at ff and in quarter bias
    which moves V1 and the feedback nets together: 0.26 at ff_hot, so the
    summing node holds about 0.27 pF of parasitic capacitance, counted whole
    through (Cs + Cp)/Cs. The estimate fell to 0.32 and 0.29 mV per sample at ff_hot in the two modes
-   (signoff sim of the model bench, this fix's commit), and the model reads
+   (signoff sim of the model bench on 652ec53), and the model reads
    64.30 dB at ff_hot in full bias and 63.92 dB in quarter bias, 64.19 dB at
    ss_hot, 64.48 dB at ss_cold and 64.89 dB at tt in quarter bias. The rows
    still miss at ff_hot in quarter bias.
@@ -481,3 +481,14 @@ Capacitor ratios counted twice in the model
    ratios again, so a doubled C3 read as an integrator gain of 1.66 and the
    characterisation refused it instead of moving the model. The coefficients
    are now referred to the capacitors read from the netlist.
+
+Adjacent tone near half the clock
+   The two-tone model run (make model-twotone on f14ae06, ideal channel) puts
+   a -12 dBFS tone beside a -6 dBFS tone in the band. At 1 and 2 MHz the
+   channel keeps 67.16 and 66.24 dB, but at 7.9 MHz the loop overloads: e2
+   reaches 14 LSB, V1 1.2 V and the SNDR 51.07 dB. The cause is the signal
+   transfer of the plan's half-clock skew, which is 5.0 near half the clock
+   (make model-stf), so the tone arrives at 1.25 of full scale. The loop is
+   not changed; at -24 dBFS the same run keeps 67.30 dB, and the datasheet
+   bounds an interferer near half the clock to about -24 dBFS beside a
+   -6 dBFS tone, which the receiver's filter ahead of the channel must give.

@@ -50,7 +50,12 @@ keeps each finding, its severity, the fix, and the test or run that covers it.
        Y - X - (1 - z^-1)^2 E2 clock by clock with the ideal parameters (largest
        deviation 4.5e-10), and make model-stf prints the signal transfer at
        0.1, 1, 2, 4 and 7.9 MHz (1.000, 1.014, 1.196, 2.486, 4.971), as the
-       half-clock skew predicts (doc/model.rst). The two-tone run is not made.
+       half-clock skew predicts (doc/model.rst). make model-twotone (f14ae06)
+       adds a -12 dBFS adjacent tone to a -6 dBFS tone in the band: 67.16 dB
+       with it at 1 MHz and 66.24 dB at 2 MHz, with V1 and V2 peaks of 0.31
+       and 0.38 V; at 7.9 MHz the transfer of 5 overloads the loop (e2 14 LSB,
+       51.07 dB), while -24 dBFS there keeps 67.30 dB, so the datasheet
+       bounds an interferer there.
    * - DR4
      - The loop benches cannot find a real operating point, and the first
        integrator's feedback factor rises from 0.31 to 0.82 in P1.

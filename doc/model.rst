@@ -156,6 +156,7 @@ model               SNDR over six seeds of MODEL_PARAMS (the budget file)
 model-ideal         SNDR with noise and mismatch off, both bands
 model-dr3           Y − X − (1 − z⁻¹)²·E2 clock by clock, ideal channel, −6 dBFS at 500 kHz
 model-stf           signal transfer at 1/160, 1/16, 1/8, 1/4 and 79/160 of the clock, both bands
+model-twotone       −6 dBFS in the band with a −12 dBFS tone at 1, 2 and 7.9 MHz and a −24 dBFS one at 7.9 MHz
 model-sweep         SNDR from −60 to 0 dBFS in 3 dB steps, both bands, CSV and PNG in build/model/sweep
 model-overload      the 1.2 full-scale burst and DC inputs at and beyond the stable range
 model-pointer       SNDR with a pointer that never moves and one that wraps at 16
@@ -241,3 +242,19 @@ real rotation              64.73     0
 pointer never moves        60.31     24942
 pointer wraps at 16        16.68     11065
 ========================== ========= ==============================
+
+model-twotone on commit f14ae06 puts a −12 or −24 dBFS tone beside the −6 dBFS tone
+in the band (bin 41), ideal channel. The loop equation holds clock by clock in
+all four runs (largest deviation 6.5e-10).
+
+===================== ============ ========= ========= =========
+Adjacent tone         SNDR         e2 max    V1 peak   V2 peak
+===================== ============ ========= ========= =========
+1 MHz                 67.16 dB     1.00 LSB  0.225 V   0.362 V
+2 MHz                 66.24 dB     1.00 LSB  0.312 V   0.379 V
+7.898 MHz             51.07 dB     14.2 LSB  1.208 V   0.729 V
+7.898 MHz, −24 dBFS   67.30 dB     1.00 LSB  0.478 V   0.390 V
+===================== ============ ========= ========= =========
+
+Near half the clock the signal transfer of 5 takes the −12 dBFS tone beyond
+full scale, and the fine quantizer leaves its range; at −24 dBFS it stays in.

@@ -44,14 +44,14 @@ the worst over tt, ss_hot, ss_cold and ff_hot in both speeds.
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| SNDR, 500 kHz band, -6 dBFS | at least 64 dB | 63.85 dB | ff_hot (64.02 to 64.86 elsewhere) | model | missed, open |
-| SNDR, 125 kHz band, -6 dBFS | at least 64 dB | 62.28 dB | ff_hot (63.54 tt, 64.43 ss_hot) | model | missed, open |
-| SNDR stretch, 500 kHz band | 67 dB | 63.85 dB | ff_hot; 66.7 dB with noise and mismatch off | model | out of reach by design |
+| SNDR, 500 kHz band, -6 dBFS | at least 64 dB | 64.30 dB (signoff sim of the model bench on 652ec53) | ff_hot (64.77 to 65.16 elsewhere) | model | met in this band; the row also takes the 4 MHz runs, so it stays open |
+| SNDR, 125 kHz band, -6 dBFS | at least 64 dB | 63.92 dB (signoff sim of the model bench on 652ec53) | ff_hot (64.19 to 64.89 elsewhere) | model | missed, open |
+| SNDR stretch, 500 kHz band | 67 dB | 63.92 dB (652ec53) | ff_hot; 66.7 dB with noise and mismatch off | model | out of reach by design |
 | Model against transistors, 128-clock average | at most 0.5 % | 0.098 % (ss_cold in quarter bias gave no figure, see below) | | model and schematic | met |
 | Converts, DC input of a quarter of full scale | error at most 2 % | 0.098 % | | schematic, extracted first integrator | met |
 | Power at 16 MHz | at most 7 mW | 2.43 mW | tt | schematic, extracted first integrator | met |
 | Power at 4 MHz, quarter bias (stretch) | at most 1.5 mW | 0.80 mW | tt | schematic, extracted first integrator | met |
-| First integrator phase margin | at least 55 deg | 73.7 deg | ss_cold; no figure at ss_hot | extracted | open at ss_hot |
+| First integrator phase margin | at least 55 deg | 73.7 deg (signoff sim of integrator1_loop on 652ec53) | ss_cold | extracted | met |
 | Second integrator phase margin | at least 55 deg | 83.1 deg | ff_hot, quarter bias | schematic | met |
 | Residue amplifier phase margin, differential and common mode | at least 55 and 45 deg | 73.2 and 58.0 deg | ff_hot | schematic | met |
 | Residue amplifier settling in its window | at most 0.5 % | 0.62 % (residue bench, run after the residue amplifier's bias change on 4b5058b) | ss, 1.62 V, -40 C | schematic | missed, open |
@@ -85,10 +85,22 @@ the operating point (commit after ed12899) and converges in seconds there,
 but that fix has not been through CI.
 
 signoff/pending lists every row that is not met, with its figure and
-reason. The four rows of the first integrator's loop bench print failing values
-at ss_hot in this run. The SNDR rows rest on an OTA noise estimate from .noise
-that is three to six times kT/C and is not confirmed yet (doc/datasheet.rst,
-Noise).
+reason. The last CI run reported for the project (7177 s of wall time) ended
+in SIGNOFF FAIL only on its planted faults: the rows that two of them target,
+sndr_500k and integrator1_pm, failed without the faults too. Commit 652ec53
+addresses both, and its figures above come from `signoff sim` of the benches
+named, not yet from CI:
+
+- The first integrator's loop bench missed its operating points at ss_hot
+  because about 10 pA leak through each 1 TOhm hold at 105 C. The loop benches
+  now correct the held balance by secant steps, and every integrator loop row
+  is met at every corner in both speeds (integrator1_loop and
+  integrator2_loop, signoff sim on 652ec53).
+- The OTA noise estimate was referred through a feedback factor misread as
+  0.53; the model bench now takes the noise across the input units in P2
+  (0.21 to 0.32 mV per sample). The SNDR rows then miss only at ff_hot in
+  quarter bias, 63.92 dB, so they and the planted fault that targets them stay
+  in signoff/pending (doc/datasheet.rst, Noise; doc/design_notes.rst).
 
 Runs outside CI, on earlier commits unless named:
 
@@ -97,13 +109,15 @@ Runs outside CI, on earlier commits unless named:
 | `make model-ideal` (ed12899) | 66.68 dB at 16 MHz, 66.70 dB at 4 MHz, noise and mismatch off |
 | `make model-pointer` (ed12899) | 60.3 dB with a pointer that never moves and 16.7 dB with one that wraps at 16, against 64.7 dB, on the budget parameters |
 | `make model-overload` (ed12899) | no trip at +-13/16; converting again 18 clocks after a 100-clock burst of 1.2 of full scale |
+| `make model-stf` (652ec53) | signal transfer 1.000, 1.014, 1.196, 2.486 and 4.971 at 0.1, 1, 2, 4 and 7.9 MHz, as the half-clock skew predicts |
+| `make model-twotone` (f14ae06) | -6 dBFS tone in band with a -12 dBFS adjacent tone, ideal channel: 67.16 dB at 1 MHz and 66.24 dB at 2 MHz (V1 and V2 peaks under 0.32 and 0.38 V); at 7.9 MHz the transfer of 5 overloads the loop, e2 reaches 14 LSB and the SNDR 51.07 dB, while a -24 dBFS tone there keeps 67.30 dB |
 | `make comparator-offset-300` | sigma 4.70 mV at tt and 4.58 mV at ss_cold over 300 samples |
 | `make clear-release` | V2 restarts at U/2 after a clear at +-0.75 of full scale |
 | `make crossings` | saturation margins of 25.8 mV (OTA) and -10 mV (residue amplifier) at ff, 105 C, 1.62 V: open |
 | `make overload-burst`, `make converter-mismatch`, `make residue-mismatch` | not run yet |
 
 A 128-clock converter run costs 25 to 33 minutes of CPU with the extracted
-first integrator, and CI took more than 2 hours (the run was still going when this commit was made) on 8 cores, against the 30-minute aim,
+first integrator, and the last CI run reported took 7177 s on 8 cores, against the 30-minute aim,
 which stays open (dr7-converter-time in signoff/pending).
 
 ## Tools you need
@@ -140,7 +154,7 @@ Other targets:
 | `make bench-NAME CORNER=C` | one bench at one corner |
 | `make logic`, `make flow` | the logic's testbench and reset test; its OpenROAD flow with slack at the slow and fast corners |
 | `make model MODEL_PARAMS=FILE` | the model's SNDR over six seeds for a parameter file |
-| `make model-ideal`, `model-dr3`, `model-stf`, `model-sweep`, `model-overload`, `model-pointer`, `model-slips` | the recorded model runs (doc/model.rst) |
+| `make model-ideal`, `model-dr3`, `model-twotone`, `model-stf`, `model-sweep`, `model-overload`, `model-pointer`, `model-slips` | the recorded model runs (doc/model.rst) |
 | `make characterise CORNER=C` | the model bench (block runs, then the model) at one corner in both speeds |
 | `make plots` | the datasheet's spectra, SNDR against amplitude and layout picture |
 | `make overload-burst` | the 1.2 full-scale burst on transistors at ss_cold |
