@@ -419,8 +419,9 @@ Model SNDR at ff and in quarter bias
    they take away, and the feedback factor from a current into the outputs,
    which moves V1 and the feedback nets together: 0.26 at ff_hot, so the
    summing node holds about 0.27 pF of parasitic capacitance, counted whole
-   through (Cs + Cp)/Cs. The estimate fell to 0.32 and 0.29 mV per sample at ff_hot in the two modes
-   (signoff sim of the model bench on 652ec53), and the model reads
+   through (Cs + Cp)/Cs. The estimate fell to 0.32 and 0.29 mV per sample
+   at ff_hot in the two modes (signoff sim of the model bench on 652ec53),
+   and the model reads
    64.30 dB at ff_hot in full bias and 63.92 dB in quarter bias, 64.19 dB at
    ss_hot, 64.48 dB at ss_cold and 64.89 dB at tt in quarter bias. The rows
    still miss at ff_hot in quarter bias.
@@ -429,9 +430,14 @@ Model SNDR at ff and in quarter bias
    plusargs +noise=0 and +mismatch=0, six seeds): 66.63 dB with neither,
    65.16 to 67.10 dB without noise and 64.51 to 66.19 dB without mismatch.
    Without the unit capacitors' mismatch alone the worst seed reads 64.81 dB,
-   without the comparators' offsets 63.94 dB. The unit mismatch after
-   rotation costs more than the first-order shaping of data-weighted
-   averaging predicts; that is not analysed yet.
+   without the comparators' offsets 63.94 dB. On the ideal channel with noise
+   off, the kit's unit mismatch (0.096 %) spreads the six seeds from 65.63 to
+   67.99 dB about the 66.68 dB of no mismatch, and ten times that mismatch
+   from 64.99 to 67.54 dB. So the mismatch is shaped as data-weighted
+   averaging should shape it, and what it and the noise move is the pattern
+   of the quantization noise in a 4096-clock record, on both sides of the
+   ideal figure; the worst of six seeds takes the low side. No further
+   attempt is made in this commit.
 
 First integrator's loop bench at ss_hot
    In the CI run of ed12899 the first integrator's loop bench printed its
