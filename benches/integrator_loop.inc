@@ -40,13 +40,19 @@ foreach ph 1 2
       * At 105 C about 10 pA leak from each summing node through its 1 TOhm hold,
       * and the fixed hold then lands the output up to 17 mV from where the
       * controlled one had it. Secant steps on the held difference, from a 1 uV
-      * trial and at most four more, bring it back.
+      * trial and at most four more, bring it back; misses of up to 75 mV were
+      * seen at ss_hot in quarter bias. Only a first miss under 150 mV is
+      * corrected, by at most 1 mV on the hold: a larger one is a circuit that
+      * does not reach its target, and is printed as a miss.
       let miss = v(OUTP) - v(OUTN) - ($target)
       set m0 = "$&miss"
       set p0 = 0
       set p1 = 1e-6
       set steps = 0
-      while (abs(miss) > 0.002) & ($steps < 5)
+      if abs(miss) >= 0.15
+        set steps = 5
+      end
+      while (abs(miss) > 0.002) & (abs($p1) < 1e-3) & ($steps < 5)
         let fp = $fap1 + $p1/2
         let fn = $fan1 - $p1/2
         alterparam fapl = $&fp

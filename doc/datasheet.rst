@@ -153,13 +153,13 @@ wire loads, and "extracted" from the drawn first integrator. Runs:
 =================================================== ============== ======================================= ============
 Row                                                 Limit          Result                                  Source
 =================================================== ============== ======================================= ============
-SNDR, 500 kHz band, −6 dBFS, worst corner           at least 64 dB 64.30 dB at ff_hot (64.77 to 65.16)     model, sim 652ec53
-SNDR, 125 kHz band, −6 dBFS, worst corner           at least 64 dB 63.92 dB at ff_hot (64.19 to 64.89)     model, sim 652ec53
-SNDR stretch, 500 kHz band                          67 dB          64.30 dB; 66.7 dB ideal                 model, sim 652ec53 and model-ideal
+SNDR, 500 kHz band, −6 dBFS, worst corner           at least 64 dB 64.30 dB at ff_hot (64.77 to 65.16)     model, CI a9539df
+SNDR, 125 kHz band, −6 dBFS, worst corner           at least 64 dB 63.92 dB at ff_hot (64.19 to 64.89)     model, CI a9539df
+SNDR stretch, 500 kHz band                          67 dB          64.30 dB; 66.7 dB ideal                 model, CI a9539df and model-ideal
 Model against transistors, 128-clock average        at most 0.5 %  0.098 %                                 model and schematic, CI
 Average against a quarter-scale DC input            at most 2 %    0.098 %                                 schematic, CI
-First integrator phase margin, both bias modes      at least 55°   73.7° at ss_cold                        extracted, sim 652ec53
-First integrator common-mode margin                 at least 45°   84.8° at ss_hot                         extracted, sim 652ec53
+First integrator phase margin, both bias modes      at least 55°   73.7° at ss_cold                        extracted, CI a9539df
+First integrator common-mode margin                 at least 45°   84.8° at ss_hot                         extracted, CI a9539df
 Second integrator phase margin                      at least 55°   83.1°                                   schematic, CI
 Second integrator common-mode margin                at least 45°   82.3°                                   schematic, CI
 Residue amplifier phase margin                      at least 55°   73.2°                                   schematic, CI
@@ -174,22 +174,21 @@ Logic bench failures, reset test unknown outputs    0, 0           0, 0         
 Routed logic, violations and worst slack (5 %)      0, at least 0  0; setup 0.340 ns, hold 0.209 ns        OpenROAD flow, CI
 =================================================== ============== ======================================= ============
 
-"sim 652ec53" marks `signoff sim signoff/ovadsm.toml BENCH --corner C --at
-lowpower=0,1` of the model bench or of integrator1_loop at all four corners on
-commit 652ec53, after the CI run of ed12899. The SNDR in the 125 kHz band
-misses at ff_hot by 0.08 dB; it is the worst of six fixed seeds, whose spread
-at that corner is 63.92 to 64.81 dB. The signoff rows for SNDR take both
-speeds, so both stay open. The first integrator's loop bench printed no margin
-at ss_hot in the CI run of ed12899, because its held balance missed its
-operating points there (doc/design_notes.rst); with the correction of 652ec53
-its margins are 73.7° and more at every corner.
+"CI a9539df" marks the CI run of commit a9539df (`.ci/run` on a clean clone),
+after the one of ed12899; it ran the model bench and the loop benches at all
+four corners in both speeds. The SNDR in the 125 kHz band misses at ff_hot by
+0.08 dB; it is the worst of six fixed seeds, whose spread at that corner is
+63.92 to 64.81 dB. The first integrator's loop bench printed no margin at
+ss_hot in the CI run of ed12899, because its held balance missed its operating
+points there (doc/design_notes.rst); with the correction of 652ec53 its
+margins are 73.7° and more at every corner.
 
 Noise
 -----
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so noise is an estimate from .noise, taken by the model bench at
-each corner (sim 652ec53). Both figures are the noise across the input units,
+each corner (CI a9539df). Both figures are the noise across the input units,
 whose charge is the sample, referred to the input. In P1 the input sampling
 network gives kT/C of 89 µV rms per sample at tt and 107 µV at ff_hot. In P2
 the OTA, the summing-node switches and the references give 257 µV at tt in
@@ -229,7 +228,8 @@ Plots
 -----
 
 The spectra come from `make plots` on the parameters that the model bench
-measured at tt (sim 652ec53; tests/cases/model_params_tt.txt and
+measured at tt (signoff sim on 652ec53, the same figures as CI a9539df;
+tests/cases/model_params_tt.txt and
 model_params_tt_lowpower.txt), seed 1, 4096 clocks, Hann window. The in-band
 floor is the model's noise estimate, and the noise rises out of band with the
 second-order shaping.

@@ -455,7 +455,18 @@ First integrator's loop bench at ss_hot
    difference of the two drives by secant steps, from a 1 uV trial and at
    most four more, until V1 is within 2 mV of its target. signoff sim of
    integrator1_loop then gives 74.6 to 75.9 degrees, 47.9 dB and more and
-   3.0 mV and less at tt, ss_hot, ss_cold and ff_hot in both bias modes.
+   3.0 mV and less at tt, ss_hot, ss_cold and ff_hot in both bias modes, and
+   the CI run of a9539df reads the same (73.7 degrees and more).
+
+   In that CI run the planted fault integrator1_bias_open gave no value at tt
+   and ss_cold in quarter bias instead of a failing one. With no bias the
+   OTA's output stays at zero, 0.25 V from its target, and the secant steps
+   asked for a hold of -3e15 V, where ngspice found no operating point and the
+   run's log voided it. The steps now correct only a first miss under 150 mV
+   (the leakage gives up to 75 mV, at ss_hot in quarter bias), by at most
+   1 mV on the hold; a larger miss is printed as the failure it is. A first
+   try that stopped the steps whenever a miss exceeded 50 mV left two points
+   at ss_hot in quarter bias at 66 and 74 mV.
 
 Characterisation decks without an operating point
    Without a start-up device the characterisation decks were given a

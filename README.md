@@ -44,14 +44,14 @@ the worst over tt, ss_hot, ss_cold and ff_hot in both speeds.
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| SNDR, 500 kHz band, -6 dBFS | at least 64 dB | 64.30 dB (signoff sim of the model bench on 652ec53) | ff_hot (64.77 to 65.16 elsewhere) | model | met in this band; the row also takes the 4 MHz runs, so it stays open |
-| SNDR, 125 kHz band, -6 dBFS | at least 64 dB | 63.92 dB (signoff sim of the model bench on 652ec53) | ff_hot (64.19 to 64.89 elsewhere) | model | missed, open |
-| SNDR stretch, 500 kHz band | 67 dB | 63.92 dB (652ec53) | ff_hot; 66.7 dB with noise and mismatch off | model | out of reach by design |
+| SNDR, 500 kHz band, -6 dBFS | at least 64 dB | 64.30 dB (CI run of a9539df) | ff_hot (64.77 to 65.16 elsewhere) | model | met |
+| SNDR, 125 kHz band, -6 dBFS | at least 64 dB | 63.92 dB (CI run of a9539df) | ff_hot (64.19 to 64.89 elsewhere) | model | missed, open |
+| SNDR stretch, 500 kHz band | 67 dB | 64.30 dB (CI run of a9539df) | ff_hot; 66.7 dB with noise and mismatch off | model | out of reach by design |
 | Model against transistors, 128-clock average | at most 0.5 % | 0.098 % (ss_cold in quarter bias gave no figure, see below) | | model and schematic | met |
 | Converts, DC input of a quarter of full scale | error at most 2 % | 0.098 % | | schematic, extracted first integrator | met |
 | Power at 16 MHz | at most 7 mW | 2.43 mW | tt | schematic, extracted first integrator | met |
 | Power at 4 MHz, quarter bias (stretch) | at most 1.5 mW | 0.80 mW | tt | schematic, extracted first integrator | met |
-| First integrator phase margin | at least 55 deg | 73.7 deg (signoff sim of integrator1_loop on 652ec53) | ss_cold | extracted | met |
+| First integrator phase margin | at least 55 deg | 73.7 deg (CI run of a9539df) | ss_cold | extracted | met |
 | Second integrator phase margin | at least 55 deg | 83.1 deg | ff_hot, quarter bias | schematic | met |
 | Residue amplifier phase margin, differential and common mode | at least 55 and 45 deg | 73.2 and 58.0 deg | ff_hot | schematic | met |
 | Residue amplifier settling in its window | at most 0.5 % | 0.62 % (residue bench, run after the residue amplifier's bias change on 4b5058b) | ss, 1.62 V, -40 C | schematic | missed, open |
@@ -85,22 +85,33 @@ the operating point (commit after ed12899) and converges in seconds there,
 but that fix has not been through CI.
 
 signoff/pending lists every row that is not met, with its figure and
-reason. The last CI run reported for the project (7177 s of wall time) ended
-in SIGNOFF FAIL only on its planted faults: the rows that two of them target,
-sndr_500k and integrator1_pm, failed without the faults too. Commit 652ec53
-addresses both, and its figures above come from `signoff sim` of the benches
-named, not yet from CI:
+reason. The CI run of a9539df (`.ci/run` on a clean clone, 8535 s of wall
+time) ended in SIGNOFF FAIL on three items, all fixed in the commit after it
+but not yet through CI:
 
-- The first integrator's loop bench missed its operating points at ss_hot
-  because about 10 pA leak through each 1 TOhm hold at 105 C. The loop benches
-  now correct the held balance by secant steps, and every integrator loop row
-  is met at every corner in both speeds (integrator1_loop and
-  integrator2_loop, signoff sim on 652ec53).
-- The OTA noise estimate was referred through a feedback factor misread as
-  0.53; the model bench now takes the noise across the input units in P2
-  (0.21 to 0.32 mV per sample). The SNDR rows then miss only at ff_hot in
-  quarter bias, 63.92 dB, so they and the planted fault that targets them stay
-  in signoff/pending (doc/datasheet.rst, Noise; doc/design_notes.rst).
+- Two pending rows had nothing left under them, sndr_500k and the planted
+  fault integrator2_c3_doubled: the 500 kHz row is met at every corner
+  (64.30 dB at ff_hot) and the doubled C3 fails it (46.24 dB at tt). Both
+  rows are removed.
+- The planted fault integrator1_bias_open gave no value at tt and ss_cold in
+  quarter bias instead of a failing one: the loop benches' new secant steps
+  on the held balance chased the 0.25 V miss of an unbiased OTA into an
+  operating point that ngspice could not find. The steps now correct only a
+  first miss under 150 mV (leakage gives up to 75 mV), by at most 1 mV on the
+  hold. With that change `signoff sim` of integrator1_loop meets every row at
+  all four corners in both speeds, integrator2_loop likewise, and with the
+  fault patched into a copy it prints failing values with no voided run at tt
+  and ss_cold, the two corners that CI voided.
+
+The same run confirms what the commits before it changed. The first
+integrator's loop bench, which had missed its operating points at ss_hot
+because about 10 pA leak through each 1 TOhm hold at 105 C, meets every row at
+every corner in both speeds (73.7 deg and more). The model bench, which now
+takes the OTA noise across the input units in P2 (0.21 to 0.32 mV per sample)
+instead of through a feedback factor misread as 0.53, gives 64.30 dB and more
+in the 500 kHz band and 63.92 dB at ff_hot in the 125 kHz band, which stays in
+signoff/pending (doc/datasheet.rst, Noise; doc/design_notes.rst). Every other
+failing row of the run is one that signoff/pending lists.
 
 Runs outside CI, on earlier commits unless named:
 
@@ -117,7 +128,7 @@ Runs outside CI, on earlier commits unless named:
 | `make overload-burst`, `make converter-mismatch`, `make residue-mismatch` | not run yet |
 
 A 128-clock converter run costs 25 to 33 minutes of CPU with the extracted
-first integrator, and the last CI run reported took 7177 s on 8 cores, against the 30-minute aim,
+first integrator, and the CI run of a9539df took 8535 s on 8 cores, against the 30-minute aim,
 which stays open (dr7-converter-time in signoff/pending).
 
 ## Tools you need
