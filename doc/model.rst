@@ -39,7 +39,10 @@ constant that leaves the int1_settle or int2_settle fraction of a step at the
 end of P2. The charge is kept, so the unsettled part is carried into the next
 clock. The leakage terms remove their fraction of the held state once a
 clock, and int1_gain and int2_gain scale the integrating steps (the C2 step
-for the second integrator). The residue moves from its previous value and
+for the second integrator). In P2 the first integrator's target is its new
+value less the int1_droop fraction of it: with the input units on the
+summing node the OTA's finite gain holds V1 about 0.4 % lower than it does
+in P1, and the second integrator and the feed-forward sum take V1 in P2. The residue moves from its previous value and
 keeps the res_settle fraction of that step at the fine sampling edge. Its
 target is res_gain·(V2 − Cs·VDAC/(Cs + Cf)), with the DAC taps set for the
 nominal Cs = 3 Cf. res_gain is the amplifier's measured gain, which already

@@ -109,7 +109,7 @@ module ovadsm_model;
 
     // Channel parameters
     real period, vref, cu, cu_sigma, ci1, cin2, c2, c3, ci2, cs, cf;
-    real int1_gain, int1_leak, int1_settle, int2_gain, int2_leak, int2_settle;
+    real int1_gain, int1_leak, int1_droop, int1_settle, int2_gain, int2_leak, int2_settle;
     real res_gain, res_settle, coarse_sigma, fine_sigma, ktc_vrms, ota_noise_vrms;
     real coarse_threshold[6], fine_threshold[3];
     real unit_weight[16], unit_sum;
@@ -217,9 +217,11 @@ module ovadsm_model;
                 s2 = 0.0;
                 v2 = 0.0;
             end else begin
+                // In P2 the OTA holds V1 below its P1 value by the droop fraction, the
+                // share that its finite gain leaves on the summing node with the units on it
                 target1 = q1;
-                if (p2 && !p2_held) target1 = (1.0 - int1_leak) * q1
-                                  + int1_gain * (unit_sum * sampled_input - feedback) / ci1;
+                if (p2 && !p2_held) target1 = (1.0 - int1_droop) * ((1.0 - int1_leak) * q1
+                                  + int1_gain * (unit_sum * sampled_input - feedback) / ci1);
                 v1 = relax(v1, target1, tau1, step);
                 target2 = (cin2 * input_at($realtime) * vref + c3 * v1) / ci2 + s2;
                 if (p2 && !p2_held) target2 = (cin2 * input_at($realtime) * vref + c3 * v1) / ci2
@@ -311,7 +313,7 @@ module ovadsm_model;
         // Names the parameter file must give
         known = '{"corner", "lowpower", "temp_c", "period_s", "vref_v", "cu_f", "cu_sigma_rel",
                   "ci1_f", "cin2_f", "c2_f", "c3_f", "ci2_f", "cs_f", "cf_f",
-                  "int1_gain", "int1_leak", "int1_settle", "int2_gain", "int2_leak", "int2_settle",
+                  "int1_gain", "int1_leak", "int1_droop", "int1_settle", "int2_gain", "int2_leak", "int2_settle",
                   "res_gain", "res_settle",
                   "coarse_threshold0_v", "coarse_threshold1_v", "coarse_threshold2_v",
                   "coarse_threshold3_v", "coarse_threshold4_v", "coarse_threshold5_v",
@@ -334,6 +336,7 @@ module ovadsm_model;
         cf = positive("cf_f");
         int1_gain = positive("int1_gain");
         int1_leak = fraction("int1_leak");
+        int1_droop = settling("int1_droop");
         int1_settle = settling("int1_settle");
         int2_gain = positive("int2_gain");
         int2_leak = fraction("int2_leak");

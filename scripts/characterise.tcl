@@ -401,9 +401,6 @@ proc plausible {name low high} {
 # step, leak and settling of the integrators
 set cs1 [expr {16 * [dict get $values cu_f]}]
 part integrator1 {
-    # The deck takes the drawn ratio 16 Cu/Ci1 = 2; refer the step to the extracted ratio
-    dict set values int1_gain [expr {[figure integrator1_step int1_gain] * 2 * [dict get $values ci1_f] / $cs1}]
-    dict set values int1_settle [figure integrator1_step int1_settle]
     # Leak per clock from the OTA's gain at 1 kHz in P2: a finite gain A leaves Cs/(A Ci)
     # of the held charge behind at each transfer.
     set gain [figure integrator_gain ota1_gain]
@@ -411,7 +408,16 @@ part integrator1 {
         error "integrator_gain gave an OTA gain of $gain"
     }
     dict set values int1_leak [expr {$cs1 / ($gain * [dict get $values ci1_f])}]
+
+    # The measured step also lost the leak of the V1 held before it. Add that back, then
+    # refer the step from the deck's drawn ratio 16 Cu/Ci1 = 2 to the extracted one.
+    set step [expr {[figure integrator1_step int1_gain]
+                    + [dict get $values int1_leak] * [figure integrator1_step int1_held_ratio]}]
+    dict set values int1_gain [expr {$step * 2 * [dict get $values ci1_f] / $cs1}]
+    dict set values int1_droop [figure integrator1_step int1_droop]
+    dict set values int1_settle [figure integrator1_step int1_settle]
     plausible int1_gain 0.5 1.5
+    plausible int1_droop -0.05 0.05
     plausible int1_settle -0.5 0.5
 }
 part integrator2 {

@@ -5,6 +5,7 @@ integrator1 step and settling for the model
 .param t0 = 2n
 .param vdiff = 0.1
 .param vstep = {2*(vdiff - 0.8/16)}
+.param vzero = {0.8/16}
 .csparam tclk = {tclk}
 .csparam t0 = {t0}
 .csparam vstep = {vstep}
@@ -128,17 +129,36 @@ xi1 INP INN V1P V1N V1P V1N SUMP SUMN CMC VBP VREFP VREFN VCM VCMI IB1 LOWPOWER
 cl2p V1P VCMI 100f
 cl2n V1N VCMI 100f
 
+* A reference copy whose input equals the code, so that it takes no step. After the
+* clear both copies carry the same start-up offset, which decays over some ten clocks
+* and which the differences below take out.
+xbiasr LOWPOWER IB1R IB_INT2R IB_RESR VCMIR VDD VSS bias
+vbi2r IB_INT2R VSS 0
+vbresr IB_RESR VSS 0
+vinpr INPRS 0 {vcm + vzero/2}
+vinnr INNRS 0 {vcm - vzero/2}
+rinpr INPRS INPR 100
+rinnr INNRS INNR 100
+xr1 INPR INNR V1RP V1RN V1RP V1RN SUMRP SUMRN CMCR VBPR VREFP VREFN VCM VCMIR IB1R LOWPOWER
++ P1 P1B P1E P1EB P2 P2B P2E P2EB CLR CLRB
++ PHB0 PHB1 PHB2 PHB3 PHB4 PHB5 PHB6 PHB7 PHB8 PHB9 PHB10 PHB11 PHB12 PHB13 PHB14
++ PL0 PL1 PL2 PL3 PL4 PL5 PL6 PL7 PL8 PL9 PL10 PL11 PL12 PL13 PL14
++ NL0 NL1 NL2 NL3 NL4 NL5 NL6 NL7 NL8 NL9 NL10 NL11 NL12 NL13 NL14
++ NHB0 NHB1 NHB2 NHB3 NHB4 NHB5 NHB6 NHB7 NHB8 NHB9 NHB10 NHB11 NHB12 NHB13 NHB14 VDD VSS integrator1
+cl2rp V1RP VCMIR 100f
+cl2rn V1RN VCMIR 100f
+
 * Guide the operating point to the OTAs' working cascode bias. Without it the
 * operating point of this deck did not converge in 30 minutes at ss, -40 C and
 * quarter bias. The name without a dot is the extracted first integrator's.
-.nodeset v(xi1.xota.vcn)=1.0 v(xi1.xota_vcn)=1.0
+.nodeset v(xi1.xota.vcn)=1.0 v(xi1.xota_vcn)=1.0 v(xr1.xota.vcn)=1.0 v(xr1.xota_vcn)=1.0
 
 .options klu
 
 .control
 set num_threads=1
 set failed = 0
-save V1P V1N
+save V1P V1N V1RP V1RN
 let tmax = t0 + 5.5*tclk
 let most = tclk/125
 tran 50p $&tmax 0 $&most
@@ -147,46 +167,65 @@ if length(v(V1P)) < 10
   set failed = 1
 end
 
-* V1 held late in P1 of clocks 3, 4 and 5, and at the end of P2 in clock 4
-let v1 = v(V1P) - v(V1N)
-let held3 = 1e3
+* V1 of the stepping copy less that of the reference, held late in P1 of clocks 4
+* and 5, and in the last 6 ns before the top plates open at the end of P2 in clock 4
+let v1 = v(V1P) - v(V1N) - v(V1RP) + v(V1RN)
+let v1r = v(V1RP) - v(V1RN)
 let held4 = 1e3
 let held5 = 1e3
 let edge4 = 1e3
-let t3 = t0 + 3.5*tclk - 2n
+let late_a = 1e3
+let late_b = 1e3
 let t4 = t0 + 4.5*tclk - 2n
 let t5 = t0 + 5.5*tclk - 2n
 let te = t0 + 5*tclk - 1.7n
-meas tran held3 find v1 at=$&t3
 meas tran held4 find v1 at=$&t4
 meas tran held5 find v1 at=$&t5
 meas tran edge4 find v1 at=$&te
 let tx = te - 6n
-meas tran probe_a find v1 at=$&tx
+meas tran late_a find v1 at=$&tx
 let tx = te - 3n
-meas tran probe_b find v1 at=$&tx
-let tx = te + 1.5n
-meas tran probe_c find v1 at=$&tx
-let tx = te + 4n
-meas tran probe_d find v1 at=$&tx
-let tx = te + 12n
-meas tran probe_e find v1 at=$&tx
-if (abs(held3) > 10) | (abs(held4) > 10) | (abs(held5) > 10) | (abs(edge4) > 10)
+meas tran late_b find v1 at=$&tx
+meas tran ref_held5 find v1r at=$&t5
+meas tran ref_edge4 find v1r at=$&te
+if (abs(held4) > 10) | (abs(held5) > 10) | (abs(edge4) > 10) | (abs(late_a) > 10) | (abs(late_b) > 10)
   echo "a value of V1 was not measured"
   set failed = 1
 end
 
-* second step against 2 x (U - Y), and what V1 still lacks at the P2 edge
+* Step against 2 x (U - Y). During P2 the OTA holds V1 a little below the value it
+* holds in P1, by the share of V1 that its finite gain leaves on the summing node at
+* P2's lower feedback factor. That droop scales with V1, not with the step.
 let step = held5 - held4
 let int1_gain = step/vstep
-let int1_settle = (held5 - edge4)/step
+let int1_held_ratio = held4/vstep
+let int1_droop = (held5 - edge4)/held5
+
+* What V1 still lacks at the edge, from the last two 3 ns intervals as an exponential
+let last = edge4 - late_b
+let before = late_b - late_a
+let ratio = 0
+if abs(before) > 1e-9
+  let ratio = last/before
+end
+let remainder = last
+if (ratio > 0) & (ratio < 0.9)
+  let remainder = last*ratio/(1 - ratio)
+end
+let int1_settle = remainder/step
 let held_mv = 1000*held5
 let step_mv = 1000*step
-echo "V1 held $&held_mv mV after a step of $&step_mv mV"
+let ref_offset_mv = 1000*(ref_held5 - ref_edge4)
+echo "V1 held $&held_mv mV after a step of $&step_mv mV; the reference moves $&ref_offset_mv mV after P2"
 if $failed > 0
   let int1_gain = 1e3
+  let int1_held_ratio = 1e3
+  let int1_droop = 1e3
   let int1_settle = 1e3
 end
 echo "int1_gain = $&int1_gain"
+echo "int1_held_ratio = $&int1_held_ratio"
+echo "int1_droop = $&int1_droop"
 echo "int1_settle = $&int1_settle"
 .endc
+.end
