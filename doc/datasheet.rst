@@ -153,9 +153,9 @@ wire loads, and "extracted" from the drawn first integrator. Runs:
 =================================================== ============== ======================================= ============
 Row                                                 Limit          Result                                  Source
 =================================================== ============== ======================================= ============
-SNDR, 500 kHz band, −6 dBFS, worst corner           at least 64 dB 64.30 dB at ff_hot (64.77 to 65.16)     model, CI a9539df
-SNDR, 125 kHz band, −6 dBFS, worst corner           at least 64 dB 63.92 dB at ff_hot (64.19 to 64.89)     model, CI a9539df
-SNDR stretch, 500 kHz band                          67 dB          64.30 dB; 66.7 dB ideal                 model, CI a9539df and model-ideal
+SNDR, 500 kHz band, −6 dBFS, worst corner           at least 64 dB 64.09 dB at ff_hot (64.51 to 65.85)     model, sim db53ea3
+SNDR, 125 kHz band, −6 dBFS, worst corner           at least 64 dB 64.16 dB at ss_cold (64.19 to 64.96)    model, sim db53ea3
+SNDR stretch, 500 kHz band                          67 dB          64.09 dB; 66.7 dB ideal                 model, sim db53ea3 and model-ideal
 Model against transistors, 128-clock average        at most 0.5 %  0.098 %                                 model and schematic, CI
 Average against a quarter-scale DC input            at most 2 %    0.098 %                                 schematic, CI
 First integrator phase margin, both bias modes      at least 55°   73.7° at ss_cold                        extracted, CI a9539df
@@ -176,9 +176,12 @@ Routed logic, violations and worst slack (5 %)      0, at least 0  0; setup 0.34
 
 "CI a9539df" marks the CI run of commit a9539df (`.ci/run` on a clean clone),
 after the one of ed12899; it ran the model bench and the loop benches at all
-four corners in both speeds. The SNDR in the 125 kHz band misses at ff_hot by
-0.08 dB; it is the worst of six fixed seeds, whose spread at that corner is
-63.92 to 64.81 dB. The first integrator's loop bench printed no margin at
+four corners in both speeds. "sim db53ea3" marks `signoff sim` of the model
+bench on commit db53ea3 at all four corners in both speeds, which reads the
+first integrator's droop in P2 and its settling against a reference copy
+(doc/design_notes.rst); that commit had not been through CI when this was
+written. Each SNDR figure is the worst of six fixed seeds, whose spread at
+one corner is about 1 dB, so the margin of 0.09 dB is thin. The first integrator's loop bench printed no margin at
 ss_hot in the CI run of ed12899, because its held balance missed its operating
 points there (doc/design_notes.rst); with the correction of 652ec53 its
 margins are 73.7° and more at every corner.
@@ -228,7 +231,7 @@ Plots
 -----
 
 The spectra come from `make plots` on the parameters that the model bench
-measured at tt (signoff sim on 652ec53, the same figures as CI a9539df;
+measured at tt (signoff sim on db53ea3;
 tests/cases/model_params_tt.txt and
 model_params_tt_lowpower.txt), seed 1, 4096 clocks, Hann window. The in-band
 floor is the model's noise estimate, and the noise rises out of band with the
@@ -239,9 +242,9 @@ second-order shaping.
 .. image:: spectrum_125k.png
 
 SNDR against amplitude comes from the same `make plots` (model-sweep on the
-tt parameters, seed 1, both bands). It reads 66.13 and 65.55 dB at −6 dBFS,
-peaks at −3 dBFS (69.51 and 69.32 dB) and falls to 13 dB at 0 dBFS, above
-the stable range of 13/16.
+tt parameters, seed 1, both bands, on db53ea3). It reads 66.47 and 65.69 dB
+at −6 dBFS, peaks at −3 dBFS (69.23 and 68.82 dB) and falls to 13 dB at
+0 dBFS, above the stable range of 13/16.
 
 .. image:: sndr_amplitude.png
 

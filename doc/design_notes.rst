@@ -439,6 +439,45 @@ Model SNDR at ff and in quarter bias
    ideal figure; the worst of six seeds takes the low side. No further
    attempt is made in this commit.
 
+   Attempt 2, the first integrator's settling. The same ablation with
+   int1_settle set to zero raised every seed at ff_hot in quarter bias by
+   0.6 to 0.8 dB (worst 64.65 dB), so the figure of 3.3 % was read again. It
+   was the change of V1 from 1.7 ns before the end of P2 to late in the next
+   P1, taken as the part of the step still missing. A copy of the deck that
+   prints V1 at more times showed V1 flat within 0.1 uV over the last 6 ns of
+   P2, so nothing was still settling. Runs at inputs giving steps of 0, 50,
+   100 and 200 mV over ten clocks showed two other terms. After the clear,
+   every copy moves by the same amount after P2 whatever its step: 3.6, 2.4
+   and 1.7 mV in clocks 3 to 5, decaying to 0.6 mV, and the same start-up
+   offset also added about 1 mV to the held step that gave int1_gain. The
+   rest scales with V1 and not with the step, 0.41 % of V1 at ff_hot in
+   quarter bias and 0.30 % at ss_cold: with the input units on the summing
+   node the feedback factor is about 0.27 against about 0.55 in P1, so the
+   OTA's finite gain holds V1 lower in P2. The model had turned a start-up
+   offset into a slow time constant that the second integrator sampled at
+   every clock.
+
+   The deck now runs a reference copy whose input equals the code, so that it
+   takes no step, and reads every figure from the difference of the two
+   copies: the step, the droop in P2 as a fraction of V1 (int1_droop, 0.32 to
+   0.43 %), and the settling still missing at the edge, extrapolated from the
+   last two 3 ns intervals as an exponential (int1_settle, -0.16 to 0.24 %).
+   The characterisation also adds back the leak of the V1 held before the
+   step, which the measured step had lost. The model holds V1 in P2 at its
+   new value less the droop. signoff sim of the model bench on db53ea3 reads
+   64.09 dB at ff_hot, 64.51 dB at ss_hot, 65.19 dB at ss_cold and 65.85 dB
+   at tt in full bias, and 64.31, 64.19, 64.16 and 64.96 dB in quarter bias,
+   so both rows are met at every corner, by 0.09 dB at the worst. The
+   converter's comparison on the CI run's codes of a9539df, rerun with the
+   new parameters, gives the same averages (0.098 % at most) and running-sum
+   differences of 4 sixteenths at most on the ramp (5 on the quarter-scale
+   input at ss_cold in quarter bias, as in that CI run), with
+   model_e2_max_lsb at most 0.995.
+   The figure still rests on the worst of six seeds whose spread at one
+   corner is about 1 dB, so its margin is thin. The OTA noise estimate, 0.21
+   to 0.32 mV per sample, is well above the architecture's budget of 120 uV
+   and is the term to lower next.
+
 First integrator's loop bench at ss_hot
    In the CI run of ed12899 the first integrator's loop bench printed its
    failing values at ss_hot in both bias modes. Four of its 22 operating

@@ -44,9 +44,9 @@ the worst over tt, ss_hot, ss_cold and ff_hot in both speeds.
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| SNDR, 500 kHz band, -6 dBFS | at least 64 dB | 64.30 dB (CI run of a9539df) | ff_hot (64.77 to 65.16 elsewhere) | model | met |
-| SNDR, 125 kHz band, -6 dBFS | at least 64 dB | 63.92 dB (CI run of a9539df) | ff_hot (64.19 to 64.89 elsewhere) | model | missed, open |
-| SNDR stretch, 500 kHz band | 67 dB | 64.30 dB (CI run of a9539df) | ff_hot; 66.7 dB with noise and mismatch off | model | out of reach by design |
+| SNDR, 500 kHz band, -6 dBFS | at least 64 dB | 64.09 dB (signoff sim of the model bench on db53ea3) | ff_hot (64.51 to 65.85 elsewhere) | model | met |
+| SNDR, 125 kHz band, -6 dBFS | at least 64 dB | 64.16 dB (signoff sim of the model bench on db53ea3) | ss_cold (64.19 to 64.96 elsewhere) | model | met |
+| SNDR stretch, 500 kHz band | 67 dB | 64.09 dB (signoff sim on db53ea3) | ff_hot; 66.7 dB with noise and mismatch off | model | out of reach by design |
 | Model against transistors, 128-clock average | at most 0.5 % | 0.098 % (ss_cold in quarter bias gave no figure, see below) | | model and schematic | met |
 | Converts, DC input of a quarter of full scale | error at most 2 % | 0.098 % | | schematic, extracted first integrator | met |
 | Power at 16 MHz | at most 7 mW | 2.43 mW | tt | schematic, extracted first integrator | met |
@@ -86,11 +86,10 @@ but that fix has not been through CI.
 
 signoff/pending lists every row that is not met, with its figure and
 reason. The CI run of a9539df (`.ci/run` on a clean clone, 8535 s of wall
-time) ended in SIGNOFF FAIL on three items, all fixed in the commit after it
-but not yet through CI:
+time) ended in SIGNOFF FAIL on three items, fixed in 1ab1341:
 
 - Two pending rows had nothing left under them, sndr_500k and the planted
-  fault integrator2_c3_doubled: the 500 kHz row is met at every corner
+  fault integrator2_c3_doubled: the 500 kHz row was met at every corner
   (64.30 dB at ff_hot) and the doubled C3 fails it (46.24 dB at tt). Both
   rows are removed.
 - The planted fault integrator1_bias_open gave no value at tt and ss_cold in
@@ -103,15 +102,25 @@ but not yet through CI:
   fault patched into a copy it prints failing values with no voided run at tt
   and ss_cold, the two corners that CI voided.
 
-The same run confirms what the commits before it changed. The first
-integrator's loop bench, which had missed its operating points at ss_hot
-because about 10 pA leak through each 1 TOhm hold at 105 C, meets every row at
-every corner in both speeds (73.7 deg and more). The model bench, which now
-takes the OTA noise across the input units in P2 (0.21 to 0.32 mV per sample)
-instead of through a feedback factor misread as 0.53, gives 64.30 dB and more
-in the 500 kHz band and 63.92 dB at ff_hot in the 125 kHz band, which stays in
-signoff/pending (doc/datasheet.rst, Noise; doc/design_notes.rst). Every other
+The same run confirmed what the commits before it changed. The first
+integrator's loop bench meets every row at every corner in both speeds
+(73.7 deg and more), and the model bench, which takes the OTA noise across
+the input units in P2 (0.21 to 0.32 mV per sample), gave 64.30 dB and more in
+the 500 kHz band but 63.92 dB at ff_hot in the 125 kHz band. Every other
 failing row of the run is one that signoff/pending lists.
+
+Commit db53ea3 corrects the model's first integrator. Its characterisation had
+read a start-up offset after the clear as a settling error of 1.1 to 3.3 %,
+which the model's second integrator then sampled at every clock. The deck now
+reads the step, the droop of V1 in P2 (0.32 to 0.43 % of V1) and the true
+settling (under 0.25 %) against a reference copy that takes no step
+(doc/design_notes.rst, Model SNDR). `signoff sim` of the model bench on that
+commit meets both SNDR rows at every corner, at 64.09 dB and more in the
+500 kHz band and 64.16 dB and more in the 125 kHz band. The margin is thin:
+the worst of six seeds is taken, and their spread at one corner is about
+1 dB. The converter's model comparison, rerun on the codes of the CI run of
+a9539df with the new parameters, gives the same averages and running sums
+within the rows. These changes had not been through CI when this was written.
 
 Runs outside CI, on earlier commits unless named:
 
