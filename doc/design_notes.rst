@@ -513,7 +513,8 @@ Characterisation decks without an operating point
    were taken out, and in the CI run of ed12899 the OTA gain deck found no
    operating point in 30 minutes at ss, -40 C and quarter bias, both in the
    model bench and in the converter's model comparison. With the nodeset back
-   the deck converges in seconds there. That fix has not been through CI.
+   the deck converges in seconds there, and the CI run of a9539df finished
+   it at every corner.
 
 Model started a clock out of step with the bench
    The model released its reset in P1 of its third clock and integrated the

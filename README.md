@@ -47,7 +47,7 @@ the worst over tt, ss_hot, ss_cold and ff_hot in both speeds.
 | SNDR, 500 kHz band, -6 dBFS | at least 64 dB | 64.09 dB (signoff sim of the model bench on db53ea3) | ff_hot (64.51 to 65.85 elsewhere) | model | met |
 | SNDR, 125 kHz band, -6 dBFS | at least 64 dB | 64.16 dB (signoff sim of the model bench on db53ea3) | ss_cold (64.19 to 64.96 elsewhere) | model | met |
 | SNDR stretch, 500 kHz band | 67 dB | 64.09 dB (signoff sim on db53ea3) | ff_hot; 66.7 dB with noise and mismatch off | model | out of reach by design |
-| Model against transistors, 128-clock average | at most 0.5 % | 0.098 % (ss_cold in quarter bias gave no figure, see below) | | model and schematic | met |
+| Model against transistors, 128-clock average | at most 0.5 % | 0.098 % (CI run of a9539df, every corner and speed) | | model and schematic | met |
 | Converts, DC input of a quarter of full scale | error at most 2 % | 0.098 % | | schematic, extracted first integrator | met |
 | Power at 16 MHz | at most 7 mW | 2.43 mW | tt | schematic, extracted first integrator | met |
 | Power at 4 MHz, quarter bias (stretch) | at most 1.5 mW | 0.80 mW | tt | schematic, extracted first integrator | met |
@@ -68,7 +68,7 @@ Rows of the project's own:
 | Quantizer error e2 | at most 1.5 LSB | 1.25 LSB | schematic | met |
 | Second integrator's fitted step | at most 5 % | 11.07 % at ss_cold, 16 MHz, on the DC input, 18.15 % on the ramp (3.44 % and less in quarter bias and at tt) | schematic | open |
 | V2 settling | at most 2 % | 7.24 % at ss_cold, 16 MHz (0.80 % and less elsewhere) | schematic | open |
-| Model against transistors on the ramp, running sums | at most 4 LSB | 4 LSB at tt in quarter bias, 2 LSB elsewhere (no figure at ss_cold or ff_hot in quarter bias) | model and schematic | met where run |
+| Model against transistors on the ramp, running sums | at most 4 LSB | 4 LSB at tt in quarter bias, 2 LSB elsewhere (CI run of a9539df) | model and schematic | met |
 | Logic bench, failures, and reset test, unknown outputs | 0 and 0 | 0 and 0 | RTL in Icarus | met |
 | Routed logic: violations; setup and hold slack, slow and fast, 5 % derate | 0; at least 0 ns | 0 violations; setup 0.340 and 3.370 ns, hold 0.764 and 0.209 ns | OpenROAD flow | met |
 
@@ -81,8 +81,8 @@ the comparison finished. At 16 MHz the second integrator's fitted step reads
 the DC input. In the same run the model comparison in the post script of the
 runs at ss_cold in quarter bias did not finish: its block run for the first
 integrator's gain found no operating point in 30 minutes. The deck now guides
-the operating point (commit after ed12899) and converges in seconds there,
-but that fix has not been through CI.
+the operating point (commit after ed12899), and in the CI run of a9539df the
+comparison finished at every corner and speed.
 
 signoff/pending lists every row that is not met, with its figure and
 reason. The CI run of a9539df (`.ci/run` on a clean clone, 8535 s of wall
