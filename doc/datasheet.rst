@@ -179,8 +179,7 @@ after the one of ed12899; it ran the model bench and the loop benches at all
 four corners in both speeds. "sim db53ea3" marks `signoff sim` of the model
 bench on commit db53ea3 at all four corners in both speeds, which reads the
 first integrator's droop in P2 and its settling against a reference copy
-(doc/design_notes.rst); that commit had not been through CI when this was
-written. Each SNDR figure is the worst of six fixed seeds, whose spread at
+(doc/design_notes.rst); the CI run of 1e92a1e read the same figures. Each SNDR figure is the worst of six fixed seeds, whose spread at
 one corner is about 1 dB, so the margin of 0.09 dB is thin. The first integrator's loop bench printed no margin at
 ss_hot in the CI run of ed12899, because its held balance missed its operating
 points there (doc/design_notes.rst); with the correction of 652ec53 its

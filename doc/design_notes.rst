@@ -467,7 +467,8 @@ Model SNDR at ff and in quarter bias
    new value less the droop. signoff sim of the model bench on db53ea3 reads
    64.09 dB at ff_hot, 64.51 dB at ss_hot, 65.19 dB at ss_cold and 65.85 dB
    at tt in full bias, and 64.31, 64.19, 64.16 and 64.96 dB in quarter bias,
-   so both rows are met at every corner, by 0.09 dB at the worst. The
+   so both rows are met at every corner, by 0.09 dB at the worst, and the CI
+   run of 1e92a1e read the same eight figures. The
    converter's comparison on the CI run's codes of a9539df, rerun with the
    new parameters, gives the same averages (0.098 % at most) and running-sum
    differences of 4 sixteenths at most on the ramp (5 on the quarter-scale

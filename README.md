@@ -120,7 +120,10 @@ commit meets both SNDR rows at every corner, at 64.09 dB and more in the
 the worst of six seeds is taken, and their spread at one corner is about
 1 dB. The converter's model comparison, rerun on the codes of the CI run of
 a9539df with the new parameters, gives the same averages and running sums
-within the rows. These changes had not been through CI when this was written.
+within the rows. The CI run of 1e92a1e (`.ci/run` on a clean clone, 6797 s)
+read the same eight SNDR figures and the same comparisons, caught all four
+planted faults, and ended SIGNOFF OPEN on both configurations, with exactly the
+rows of signoff/pending failing.
 
 Runs outside CI, on earlier commits unless named:
 
@@ -137,8 +140,8 @@ Runs outside CI, on earlier commits unless named:
 | `make overload-burst`, `make converter-mismatch`, `make residue-mismatch` | not run yet |
 
 A 128-clock converter run costs 25 to 33 minutes of CPU with the extracted
-first integrator, and the CI run of a9539df took 8535 s on 8 cores, against the 30-minute aim,
-which stays open (dr7-converter-time in signoff/pending).
+first integrator, and the CI run of 1e92a1e took 6797 s on 8 cores (8535 s for
+a9539df), against the 30-minute aim, which stays open (dr7-converter-time in signoff/pending).
 
 ## Tools you need
 
