@@ -17,12 +17,11 @@ vbres IB_RES VSS 0
 rinp VCM INP 100
 rinn VCM INN 100
 
-* phases held static, phase = 1 (P1) or 2 (P2)
-.param phase=2 p1on='phase == 1' p2on='phase == 2'
-vp1 P1S 0 {p1on*vdd}
-vp1b P1BS 0 {(1-p1on)*vdd}
-vp2 P2S 0 {p2on*vdd}
-vp2b P2BS 0 {(1-p2on)*vdd}
+* phases held static, set by the control section
+vp1 P1S 0 0
+vp1b P1BS 0 {vdd}
+vp2 P2S 0 {vdd}
+vp2b P2BS 0 0
 rp1 P1S P1 100
 rp1e P1S P1E 100
 rp1b P1BS P1B 100
@@ -63,15 +62,22 @@ xi2 OUTP OUTN INP INN V2P V2N V2P V2N VCM VCMI IB_INT2 LOWPOWER
 * point drives each resistor from a high-gain copy of the switched-capacitor
 * equilibrium, with the output at its target vt; the resistors are then tied to
 * fixed sources at those values, so the ac runs see only the resistors.
-.param dcfix=0 dcm=0 vt=0
-.param faph=0.35 fanh=0.35 fach=0.6 fbph=0.35 fbnh=0.35 fbch=0.6
-.param fapl=0 fanl=0 facl=0 fbpl=0 fbnl=0 fbcl=0 fbdh=0.6 fbdl=0
-bhap HAP 0 v = dcfix ? faph + fapl : v(S1P) + 1e6*(v(VCMI) + dcm - (v(S1P) + v(S1N))/2) + 1e6*(v(OUTP) - v(OUTN) - vt)
-bhan HAN 0 v = dcfix ? fanh + fanl : v(S1N) + 1e6*(v(VCMI) + dcm - (v(S1P) + v(S1N))/2) - 1e6*(v(OUTP) - v(OUTN) - vt)
-bhac HAC 0 v = dcfix ? fach + facl : v(C1) + 1e4*((v(OUTP) + v(OUTN))/2 - v(VCM) - v(C1) + v(B1))
-bhbp HBP 0 v = dcfix ? fbph + fbpl : v(xi2.sump) + 1e3*(v(VCMI) - (v(xi2.sump) + v(xi2.sumn))/2) + 1e3*(v(V2P) - v(V2N))
-bhbn HBN 0 v = dcfix ? fbnh + fbnl : v(xi2.sumn) + 1e3*(v(VCMI) - (v(xi2.sump) + v(xi2.sumn))/2) - 1e3*(v(V2P) - v(V2N))
-bhbc HBC 0 v = dcfix ? fbch + fbcl : v(xi2.cmca) + 1e4*((v(V2P) + v(V2N))/2 - v(VCM) - v(xi2.cmca) + v(xi2.vbpa))
+vfix FIX 0 0
+vdcm DCM 0 0
+vvt VT 0 0
+vtrim TRIM 0 0
+vholdap HOLDAP 0 0.35
+vholdan HOLDAN 0 0.35
+vholdac HOLDAC 0 0.6
+vholdbp HOLDBP 0 0.35
+vholdbn HOLDBN 0 0.35
+vholdbc HOLDBC 0 0.6
+bhap HAP 0 v = v(FIX) > 0.5 ? v(HOLDAP) + v(TRIM)/2 : v(S1P) + 1e6*(v(VCMI) + v(DCM) - (v(S1P) + v(S1N))/2) + 1e6*(v(OUTP) - v(OUTN) - v(VT))
+bhan HAN 0 v = v(FIX) > 0.5 ? v(HOLDAN) - v(TRIM)/2 : v(S1N) + 1e6*(v(VCMI) + v(DCM) - (v(S1P) + v(S1N))/2) - 1e6*(v(OUTP) - v(OUTN) - v(VT))
+bhac HAC 0 v = v(FIX) > 0.5 ? v(HOLDAC) : v(C1) + 1e4*((v(OUTP) + v(OUTN))/2 - v(VCM) - v(C1) + v(B1))
+bhbp HBP 0 v = v(FIX) > 0.5 ? v(HOLDBP) : v(xi2.sump) + 1e3*(v(VCMI) - (v(xi2.sump) + v(xi2.sumn))/2) + 1e3*(v(V2P) - v(V2N))
+bhbn HBN 0 v = v(FIX) > 0.5 ? v(HOLDBN) : v(xi2.sumn) + 1e3*(v(VCMI) - (v(xi2.sump) + v(xi2.sumn))/2) - 1e3*(v(V2P) - v(V2N))
+bhbc HBC 0 v = v(FIX) > 0.5 ? v(HOLDBC) : v(xi2.cmca) + 1e4*((v(V2P) + v(V2N))/2 - v(VCM) - v(xi2.cmca) + v(xi2.vbpa))
 rhap HAP S1P 1e12
 rhan HAN S1N 1e12
 rhac HAC C1 1e12

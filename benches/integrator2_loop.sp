@@ -16,12 +16,11 @@ rv1n VCM V1N 100
 rup VCM UP 100
 run VCM UN 100
 
-* phases held static, phase = 1 (P1) or 2 (P2)
-.param phase=2 p1on='phase == 1' p2on='phase == 2'
-vp1 P1S 0 {p1on*vdd}
-vp1b P1BS 0 {(1-p1on)*vdd}
-vp2 P2S 0 {p2on*vdd}
-vp2b P2BS 0 {(1-p2on)*vdd}
+* phases held static, set by the control section
+vp1 P1S 0 0
+vp1b P1BS 0 {vdd}
+vp2 P2S 0 {vdd}
+vp2b P2BS 0 0
 rp1 P1S P1 100
 rp1e P1S P1E 100
 rp1b P1BS P1B 100
@@ -60,11 +59,16 @@ xres OUTP OUTN RP RN RP RN D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5 T4 T8 T12 V
 * equilibrium, with the output at its target vt; the resistors are then tied to fixed sources at those values, so
 * the ac runs see only the resistors. The residue amplifier's summing nodes,
 * floating in P1, go to VCMI.
-.param dcfix=0 dcm=0 vt=0
-.param faph=0.35 fanh=0.35 fach=0.6 fadh=0.6 fapl=0 fanl=0 facl=0 fadl=0
-bhap HAP 0 v = dcfix ? faph + fapl : v(xi2.sump) + 1e6*(v(VCMI) + dcm - (v(xi2.sump) + v(xi2.sumn))/2) + 1e6*(v(OUTP) - v(OUTN) - vt)
-bhan HAN 0 v = dcfix ? fanh + fanl : v(xi2.sumn) + 1e6*(v(VCMI) + dcm - (v(xi2.sump) + v(xi2.sumn))/2) - 1e6*(v(OUTP) - v(OUTN) - vt)
-bhac HAC 0 v = dcfix ? fach + facl : v(xi2.cmca) + 1e4*((v(OUTP) + v(OUTN))/2 - v(VCM) - v(xi2.cmca) + v(xi2.vbpa))
+vfix FIX 0 0
+vdcm DCM 0 0
+vvt VT 0 0
+vtrim TRIM 0 0
+vholdap HOLDAP 0 0.35
+vholdan HOLDAN 0 0.35
+vholdac HOLDAC 0 0.6
+bhap HAP 0 v = v(FIX) > 0.5 ? v(HOLDAP) + v(TRIM)/2 : v(xi2.sump) + 1e6*(v(VCMI) + v(DCM) - (v(xi2.sump) + v(xi2.sumn))/2) + 1e6*(v(OUTP) - v(OUTN) - v(VT))
+bhan HAN 0 v = v(FIX) > 0.5 ? v(HOLDAN) - v(TRIM)/2 : v(xi2.sumn) + 1e6*(v(VCMI) + v(DCM) - (v(xi2.sump) + v(xi2.sumn))/2) - 1e6*(v(OUTP) - v(OUTN) - v(VT))
+bhac HAC 0 v = v(FIX) > 0.5 ? v(HOLDAC) : v(xi2.cmca) + 1e4*((v(OUTP) + v(OUTN))/2 - v(VCM) - v(xi2.cmca) + v(xi2.vbpa))
 rhap HAP xi2.sump 1e12
 rhan HAN xi2.sumn 1e12
 rhac HAC xi2.cmca 1e12

@@ -2,6 +2,10 @@
 * benches. The deck sets sump and sumn (the summing nodes), swing (the differential
 * output swing to reach) and held (the nodes held through 1 TOhm) first.
 
+* Go straight to gmin stepping, because the plain Newton start never converges
+* with the 1 TOhm holds and only adds its 100 iterations to each operating point.
+.options noopiter
+
 .control
 set num_threads=1
 set dm_worst = 1000
@@ -13,30 +17,48 @@ set done = 0
 set expected = 0
 
 foreach ph 1 2
+  * Set the phase with alter, not alterparam, because a reset re-parses the
+  * whole deck and costs as much as an operating point.
+  let high = @vdd[dc]
+  if $ph = 1
+    alter vp1 dc = high
+    alter vp1b dc = 0
+    alter vp2 dc = 0
+    alter vp2b dc = high
+  else
+    alter vp1 dc = 0
+    alter vp1b dc = high
+    alter vp2 dc = high
+    alter vp2b dc = 0
+  end
+
   foreach shift 0 -0.1 0.1
     foreach target 0 $swing -$swing
+      * Stop at the first failed analysis, because every figure then prints
+      * as failing.
+      if $done < $expected
+        break
+      end
+
       let count = $expected + 1
       set expected = "$&count"
-      alterparam phase = $ph
-      alterparam dcm = $shift
-      alterparam vt = $target
-      alterparam dcfix = 0
-      reset
+      alter vdcm dc = $shift
+      alter vvt dc = $target
+      alter vtrim dc = 0
+      alter vfix dc = 0
+
       op
-      * Split each held value into a coarse and a fine part, because a value
-      * passed to alterparam keeps six digits, and a 10 V offset across 1 TOhm
-      * needs ten.
+
+      * Hold each node at its value, kept to full precision by alter.
       foreach node $held
         let held = v(H{$node})
-        let coarse = floor(held*1e3)/1e3
-        let fine = held - coarse
-        alterparam f{$node}h = $&coarse
-        alterparam f{$node}l = $&fine
-        set f{$node}1 = "$&fine"
+        alter vhold{$node} dc = held
       end
-      alterparam dcfix = 1
-      reset
+
+      * Tie the holds to their values.
+      alter vfix dc = 1
       op
+
       * At 105 C about 10 pA leak from each summing node through its 1 TOhm hold,
       * and the fixed hold then lands the output up to 17 mV from where the
       * controlled one had it. Secant steps on the held difference, from a 1 uV
@@ -53,11 +75,7 @@ foreach ph 1 2
         set steps = 5
       end
       while (abs(miss) > 0.002) & (abs($p1) < 1e-3) & ($steps < 5)
-        let fp = $fap1 + $p1/2
-        let fn = $fan1 - $p1/2
-        alterparam fapl = $&fp
-        alterparam fanl = $&fn
-        reset
+        alter vtrim dc = $p1
         op
         let miss = v(OUTP) - v(OUTN) - ($target)
         let next = $p1 - miss*($p1 - $p0)/(miss - $m0)

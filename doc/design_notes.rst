@@ -237,6 +237,42 @@ Converter CPU
    3 % more and was not taken. The comparator searches were cut from 12 to 9
    steps (0.2 mV resolution), a quarter less CPU for each sample.
 
+   A whole `signoff run signoff/ovadsm.toml` on eight idle cores took 2648 s
+   and about 15600 s of CPU, a third of it in the eight 128-clock converter
+   runs (620 to 840 s each). In a 12-clock copy of the tt run deck, the
+   transistor models' evaluation took 51 s of the 75 s, at 122 time points a
+   clock (about 32 of them set by the largest step) and 5.4 iterations a
+   point. No simulator option cut that safely. Device bypass saved 16 % of the
+   CPU but moved V2 by up to 8 mV; a charge tolerance of 1e-13 saved 10 % but
+   flipped a code at the fourth clock; absolute tolerances of 1e-10 A and
+   10 uV saved 1 %; a largest step of a twentieth of the clock saved 4 % and
+   moved V2 by 1 mV. The converter keeps its settings, and the shorter
+   benches were cut instead (Bench CPU).
+
+Bench CPU
+   The loop benches changed their phase, targets and held values with
+   alterparam and a reset, which re-parses the deck and costs as much as an
+   operating point. They now set sources with alter, which also keeps the held
+   values to full precision, start each operating point at gmin stepping
+   (the plain Newton start never converged with the 1 TOhm holds and added
+   100 iterations to every point), and stop at the first failed analysis,
+   since every figure then prints as failing. The tt run in full bias took
+   41 to 45 s of CPU instead of 63 s, and the planted open bias about 180 s
+   over its eight runs instead of about 925 s, each still printing its failing
+   margin. Phase margins moved by at most 0.05 deg and gains by 0.004 dB over
+   the four corners and both speeds. The common-mode error moved by up to
+   0.38 mV (ss_hot, quarter bias, 2.71 mV against the 10 mV row), because the
+   held operating point in P2 lands anywhere within about 0.5 mV of common
+   mode depending on Newton's path: one unconnected resistor added to the
+   old deck moved it by 0.08 mV.
+
+   The residue bench was not cut. Its second transient, with P1 held twice as
+   long on a recorded V2, costs 128 of its 178 s at tt and 105 C, 55 s of that
+   from the record's 4500 breakpoints. Thinner records and a larger step in
+   that run saved at most a third, moved the settling figure by up to 0.023 %
+   (a final value moves by 0.1 mV with the time grid alone), and stopped the
+   second transient at ss and 105 C with a time step too small.
+
 First integrator layout
    The first cut of the Magic script met these faults before it was clean.
    The GDS top cell took the path as its name until the script set the cell
@@ -532,6 +568,31 @@ Residue deck's first decision
    start-up came out as code 3 for V2 = +0.14 V, because its gates take their
    first tap charge in that P1, so the deck printed its failing value. It now
    reads the gain from clocks 2 and 3 and uses clock 1 only to warm the flash.
+
+Second integrator leaves its clear 0.37 V high
+   The converter at ss_cold in quarter bias has a bubble in its pin code at
+   clock 2, the first counted clock after the reset. The second integrator's
+   clear shorts its outputs together while its common-mode loop is held open
+   (CMC tied to VBP), so V2 sits at 1.18 V common mode, 0.37 V above VCM, and
+   the sense capacitors keep that charge. The common mode then falls by about
+   a third of its excess a clock (1.09 V at clock 2). With the gates of the
+   coarse flash that high, kickback turned two decisions against inputs of
+   +37 and -36 mV (comparators 3 and 4, V2 = +0.10 V), read in a 4-clock copy
+   of the CI run's deck with the flash's inner nodes saved.
+
+   Holding each output at VCM during the clear, through a switch four times the
+   short's width, lets the sense capacitors keep VCM - VBP. In the same copy V2
+   left the clear at 0.82 V and every decision of the first seven clocks was
+   right, and the 128-clock run at ss_cold in quarter bias counted no unit
+   error (`signoff sim` of converter). The model bench gave 64.24 to 65.03 dB
+   at the other seven corners and speeds. At ss_cold in quarter bias, however,
+   the model's gain deck (benches/model/integrator_gain.sp) then found no
+   operating point in 23 minutes, in both the model bench and the converter's
+   post, and extra node sets for V1 and V2 gave an operating point with a
+   first-integrator gain of 0.2. The change is therefore not in the design
+   yet. It needs a gain deck whose operating point does not hang on the
+   second integrator's clear switches, and the bubble stays open
+   (converter_unit_count in signoff/pending).
 
 Capacitor ratios counted twice in the model
    The block runs took the step coefficients against the drawn ratios (16 Cu
