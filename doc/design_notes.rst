@@ -611,3 +611,36 @@ Adjacent tone near half the clock
    not changed; at -24 dBFS the same run keeps 67.30 dB, and the datasheet
    bounds an interferer near half the clock to about -24 dBFS beside a
    -6 dBFS tone, which the receiver's filter ahead of the channel must give.
+
+Comparator searches from the nominal threshold
+   The comparator bench spent most of its CPU on searches over +-100 mV,
+   while every threshold at the four corners lies within 3.8 mV of nominal.
+   Each search now starts at its nominal threshold and spans +-6.25 mV
+   (+-12.5 mV for a mismatch sample), with the last step of the old search, so
+   it decides on the same grid. A search that ends at the edge of its span runs
+   again over +-100 mV, and fails if it ends at the edge again. The common-mode
+   searches follow the timing clocks in the same transient, each from the grid
+   point below the worst comparator's threshold over +-1.56 mV. The clock now
+   starts in P1 and gives the flash one decision on V2 = 0 before the
+   searches, which removes the start-up decision that left 6 of 30 mismatch
+   samples at -0.18 mV. The bench runs about 0.58 of the old time points, and
+   threshold_error_mv moved by at most 0.01 mV at the four corners in both
+   speeds.
+
+   The same search in the model's coarse deck ran 0.52 of the old time points
+   but was not taken. In quarter bias the old 50 mV steps carried up to 0.12 mV
+   of integration error into the search, so 4 of the deck's 48 thresholds
+   landed one 0.78 mV step away, and the model bench at ff_hot in full bias
+   then gave 63.34 dB against 64.09 dB (Model SNDR spread).
+
+Model SNDR spread
+   The worst of the model's six seeds moves by up to 0.8 dB when a parameter
+   changes by an amount with no effect on the loop's noise. One coarse
+   threshold at ff_hot moved by 0.78 mV (a coarse threshold error cancels with
+   E1) gave 63.34 dB instead of 64.09 dB in the 500 kHz band, and the second
+   integrator's clear held at VCM moved seven of the eight SNDR figures by
+   -0.84 to +0.61 dB (`signoff sim` of the model bench; the eighth did not
+   finish). The SNDR rows are met by less
+   than that spread, at ff_hot by 0.09 dB, so they are not yet robust; the
+   OTA noise estimate, the largest term (Model SNDR at ff and in quarter bias),
+   is where the margin must come from.
