@@ -91,8 +91,10 @@ keeps each finding, its severity, the fix, and the test or run that covers it.
      - Time step scaled with the clock period, only codes and supply currents
        saved, start from the operating point with RESET_N low for two clocks,
        a nine-step binary search for the comparator threshold, relative
-       tolerance 2e-3. Still open: a converter run costs 25 to 33 minutes of
-       CPU with the extracted first integrator.
+       tolerance 2e-3, comparator searches from the nominal thresholds, loop
+       benches without resets. Still open: a converter run costs 620 to 840 s
+       of CPU on an idle core with the extracted first integrator, and a
+       whole sign-off took about 15600 s on a70b89c.
      - The converter prints ngspice's rusage; the README records it for every
        corner and speed, and CI prints its wall time.
    * - DR8
@@ -302,7 +304,8 @@ converter_ramp --corner C`); "CI" names the rows that `.ci/run` judges.
      - CI could not stay within its time.
      - serious
      - Relative tolerance 2e-3 in the converter decks and nine-step comparator
-       searches. Still open: a converter run costs 25 to 28 minutes of CPU.
+       searches. Still open: a converter run costs 620 to 840 s of CPU on
+       an idle core.
      - CI prints its wall time; the README records ngspice's rusage.
    * - RP5
      - Reference subtraction at the start of P1 would shrink the residue

@@ -63,7 +63,7 @@ Rows of the project's own:
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
 | Integrator OTA start-up after a 1 us ramp | at most 10 us | 5.28 us at ss_hot in quarter bias (0.17 us and less elsewhere) | schematic | met |
-| Units at VREFP against the code, every clock | 0 | 0, except one bubble at clock 2 at ss_cold in quarter bias | schematic with the logic | open |
+| Units at VREFP against the code, every clock | 0 | 0, except one bubble at clock 2 at ss_cold in quarter bias, after the second integrator's clear | schematic with the logic | open |
 | Rotation: units are the run that starts where the last ended | 0 | 0 on the DC input | schematic with the logic | met |
 | Quantizer error e2 | at most 1.5 LSB | 1.25 LSB | schematic | met |
 | Second integrator's fitted step | at most 5 % | 11.07 % at ss_cold, 16 MHz, on the DC input, 18.15 % on the ramp (3.44 % and less in quarter bias and at tt) | schematic | open |
@@ -125,6 +125,28 @@ read the same eight SNDR figures and the same comparisons, caught all four
 planted faults, and ended SIGNOFF OPEN on both configurations, with exactly the
 rows of signoff/pending failing.
 
+A whole `signoff run signoff/ovadsm.toml` of a70b89c on eight idle cores took
+2648 s and about 15600 s of CPU, with the same verdict and the same failing
+rows. The eight 128-clock converter runs took a third of the CPU (620 to 840 s
+each), and no simulator option cut them without moving V2 or a code
+(doc/design_notes.rst, Converter CPU). The loop benches and the comparator
+bench were cut since (Bench CPU, Comparator searches from the nominal
+threshold): the planted open bias costs about 180 s instead of 925 s, and the
+comparator's 30-sample offset sigma now reads 4.89 mV, without the start-up
+decision that had held six samples at -0.18 mV. The bubble at clock 2 at
+ss_cold in quarter bias comes from the second integrator's clear, which leaves
+V2 0.37 V above VCM, and holding V2 at VCM removes it, but that change waits
+for a gain deck that finds its operating point with it (Second integrator
+leaves its clear 0.37 V high). The same experiments showed that the worst of
+the model's six seeds moves by up to 0.8 dB for changes with no effect on the
+loop, more than the 0.09 dB by which the 500 kHz row is met at ff_hot (Model
+SNDR spread). The CI run of 131c444 (`.ci/run` on a clean clone) ended SIGNOFF
+OPEN on both configurations with exactly the rows of signoff/pending failing,
+caught all four planted faults in 324 s (516 s before), and read the
+comparator sigma of 4.89 mV. Its wall time of 3855 s includes about 45 minutes
+in which an earlier CI run shared the eight cores, so it is no measure of the
+cut.
+
 Runs outside CI, on earlier commits unless named:
 
 | Run | Result |
@@ -139,9 +161,10 @@ Runs outside CI, on earlier commits unless named:
 | `make crossings` | saturation margins of 25.8 mV (OTA) and -10 mV (residue amplifier) at ff, 105 C, 1.62 V: open |
 | `make overload-burst`, `make converter-mismatch`, `make residue-mismatch` | not run yet |
 
-A 128-clock converter run costs 25 to 33 minutes of CPU with the extracted
-first integrator, and the CI run of 1e92a1e took 6797 s on 8 cores (8535 s for
-a9539df), against the 30-minute aim, which stays open (dr7-converter-time in signoff/pending).
+A 128-clock converter run costs 620 to 840 s of CPU on an idle core with the
+extracted first integrator, and a whole sign-off about 15600 s of CPU (a70b89c),
+against the 30-minute aim for CI, which stays open (dr7-converter-time in
+signoff/pending).
 
 ## Tools you need
 
