@@ -165,7 +165,7 @@ Second integrator common-mode margin                at least 45°   82.3°      
 Residue amplifier phase margin                      at least 55°   73.2°                                   schematic, CI
 Residue amplifier common-mode margin                at least 45°   58.0°                                   schematic, CI
 Residue amplifier settling, slow corner, 1.62 V     at most 0.5 %  0.62 % at −40 C                         schematic, residue bench on 4b5058b
-Coarse comparator offset sigma                      at most 8 mV   4.89 mV (30 samples), 4.70 mV (300)     schematic, comparator bench and comparator-offset-300
+Coarse comparator offset sigma                      at most 8 mV   4.89 mV (30 samples), 4.70 mV (300)     schematic, CI of 131c444 and comparator-offset-300
 Power at 16 MHz, tt                                 at most 7 mW   2.43 mW                                 schematic, CI
 Power at 4 MHz, tt (stretch)                        at most 1.5 mW 0.80 mW                                 schematic, CI
 Bias start-up after a 1 µs ramp                     at most 10 µs  0 µs                                    schematic, CI

@@ -258,7 +258,8 @@ Bench CPU
    100 iterations to every point), and stop at the first failed analysis,
    since every figure then prints as failing. The tt run in full bias took
    41 to 45 s of CPU instead of 63 s, and the planted open bias about 180 s
-   over its eight runs instead of about 925 s, each still printing its failing
+   over its eight runs (`signoff sim` of integrator1_loop on a patched copy)
+   instead of about 925 s in the full sign-off of a70b89c, each still printing its failing
    margin. Phase margins moved by at most 0.05 deg and gains by 0.004 dB over
    the four corners and both speeds. The common-mode error moved by up to
    0.38 mV (ss_hot, quarter bias, 2.71 mV against the 10 mV row), because the

@@ -55,7 +55,7 @@ the worst over tt, ss_hot, ss_cold and ff_hot in both speeds.
 | Second integrator phase margin | at least 55 deg | 83.1 deg | ff_hot, quarter bias | schematic | met |
 | Residue amplifier phase margin, differential and common mode | at least 55 and 45 deg | 73.2 and 58.0 deg | ff_hot | schematic | met |
 | Residue amplifier settling in its window | at most 0.5 % | 0.62 % (residue bench, run after the residue amplifier's bias change on 4b5058b) | ss, 1.62 V, -40 C | schematic | missed, open |
-| Coarse comparator offset, sigma of 30 samples | at most 8 mV | 4.89 mV (signoff sim of the comparator bench with 30 samples, after its start-up fix) | tt | schematic | met |
+| Coarse comparator offset, sigma of 30 samples | at most 8 mV | 4.89 mV (CI run of 131c444, after the bench's start-up fix) | tt | schematic | met |
 | Bias start-up after a 1 us ramp | at most 10 us | 0 us | every corner | schematic | met |
 
 Rows of the project's own:
@@ -131,7 +131,8 @@ rows. The eight 128-clock converter runs took a third of the CPU (620 to 840 s
 each), and no simulator option cut them without moving V2 or a code
 (doc/design_notes.rst, Converter CPU). The loop benches and the comparator
 bench were cut since (Bench CPU, Comparator searches from the nominal
-threshold): the planted open bias costs about 180 s instead of 925 s, and the
+threshold): the planted open bias costs about 180 s of CPU (`signoff sim` of
+integrator1_loop on a patched copy) instead of about 925 s, and the
 comparator's 30-sample offset sigma now reads 4.89 mV, without the start-up
 decision that had held six samples at -0.18 mV. The bubble at clock 2 at
 ss_cold in quarter bias comes from the second integrator's clear, which leaves
