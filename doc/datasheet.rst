@@ -164,7 +164,7 @@ Second integrator phase margin                      at least 55°   83.1°      
 Second integrator common-mode margin                at least 45°   82.3°                                   schematic, CI
 Residue amplifier phase margin                      at least 55°   73.2°                                   schematic, CI
 Residue amplifier common-mode margin                at least 45°   58.0°                                   schematic, CI
-Residue amplifier settling, slow corner, 1.62 V     at most 0.5 %  0.62 % at −40 C                         schematic, residue bench on 4b5058b
+Residue amplifier settling, slow corner, 1.62 V     at most 0.5 %  0.142 % at −40 C, 0.141 % at 105 C      schematic, residue bench, sim 3ab4fcc
 Coarse comparator offset sigma                      at most 8 mV   4.89 mV (30 samples), 4.70 mV (300)     schematic, CI of 131c444 and comparator-offset-300
 Power at 16 MHz, tt                                 at most 7 mW   2.43 mW                                 schematic, CI
 Power at 4 MHz, tt (stretch)                        at most 1.5 mW 0.80 mW                                 schematic, CI
@@ -179,7 +179,10 @@ after the one of ed12899; it ran the model bench and the loop benches at all
 four corners in both speeds. "sim db53ea3" marks `signoff sim` of the model
 bench on commit db53ea3 at all four corners in both speeds, which reads the
 first integrator's droop in P2 and its settling against a reference copy
-(doc/design_notes.rst); the CI run of 1e92a1e read the same figures. Each SNDR figure is the worst of six fixed seeds, whose spread at
+(doc/design_notes.rst); the CI run of 1e92a1e read the same figures.
+"sim 3ab4fcc" marks `signoff sim` of the residue bench on commit 3ab4fcc at
+all four corners at −40 and 105 C, which reads R where the fine flash fires
+against the end of the same P1 held for 150 ns. Each SNDR figure is the worst of six fixed seeds, whose spread at
 one corner is about 1 dB, so the margin of 0.09 dB is thin. The first integrator's loop bench printed no margin at
 ss_hot in the CI run of ed12899, because its held balance missed its operating
 points there (doc/design_notes.rst); with the correction of 652ec53 its

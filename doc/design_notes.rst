@@ -267,12 +267,11 @@ Bench CPU
    mode depending on Newton's path: one unconnected resistor added to the
    old deck moved it by 0.08 mV.
 
-   The residue bench was not cut. Its second transient, with P1 held twice as
-   long on a recorded V2, costs 128 of its 178 s at tt and 105 C, 55 s of that
-   from the record's 4500 breakpoints. Thinner records and a larger step in
-   that run saved at most a third, moved the settling figure by up to 0.023 %
-   (a final value moves by 0.1 mV with the time grid alone), and stopped the
-   second transient at ss and 105 C with a time step too small.
+   The residue bench runs one transient of 14 clocks, each with P1 held for
+   150 ns, and took 197 s of CPU at tt and 105 C on an idle core (`signoff
+   sim` on 3ab4fcc). A largest step of 0.125 ns instead of 0.25 ns moved its
+   figure at ss and -40 C by 0.0002 %, and 0.1 ns stopped the transient with a
+   time step too small.
 
 First integrator layout
    The first cut of the Magic script met these faults before it was clean.
@@ -363,10 +362,6 @@ Integration-step bench fed a fixed current
    bias block's current at each corner from the configuration's corner
    parameters, which gives 1.10 % at ss_cold (`signoff run
    signoff/integrator1.toml`).
-
-Residue bench's case count
-   An edit merged with the flash work had lowered the residue bench's sanity
-   gate from eight to six counted cases of ten. It is restored to eight.
 
 Unit select missed its time at the slow corner
    The first rotation took count from the codes through adders and compared it

@@ -273,14 +273,21 @@ converter_ramp --corner C`); "CI" names the rows that `.ci/run` judges.
        as a cell.
      - minor
      - The parked unit goes to VCM on both sides through lvt gates. The
-       residue bench drives V2 from the second integrator with residues near
-       +-0.4 V. Every bench starts its figures at a failing value. The fine
-       flash fires as P1E falls. Device probes stay in ota_saturation, which
+       residue bench covers residues of +-0.16 and +-0.4 V (FC12). Every
+       bench starts its figures at a failing value. The fine flash fires as
+       P1E falls. Device probes stay in ota_saturation, which
        runs the OTA cell on its schematic. The converter decks include the
        channel instead of listing it, so the drawn block is simulated
        extracted. P1 still trails P1B by one clkinv_4 delay, which is left
        as it is.
      - The benches and configuration (CI).
+   * - FC12
+     - Driven from the second integrator, the residue bench read V2's
+       settling as the amplifier's, 0.62 % at ss and -40 C.
+     - serious
+     - V2 from a source through 100 Ohm, R read against the same P1 held
+       150 ns.
+     - residue_settling rows (CI).
    * - RP1
      - The revised flash's sampling capacitors broke the second integrator's
        settling.
