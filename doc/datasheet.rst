@@ -192,17 +192,20 @@ Noise
 -----
 
 ngspice has no periodic noise analysis and its devices are silent in a
-transient, so noise is an estimate from .noise, taken by the model bench at
-each corner (CI a9539df). Both figures are the noise across the input units,
-whose charge is the sample, referred to the input. In P1 the input sampling
-network gives kT/C of 89 µV rms per sample at tt and 107 µV at ff_hot. In P2
-the OTA, the summing-node switches and the references give 257 µV at tt in
-full bias, 244 µV in quarter bias and 316 µV at ff_hot in full bias, with the
-summing node's parasitic capacitance (about 0.27 pF, from a feedback factor of
-0.26 to 0.28) counted whole through (Cs + Cp)/Cs. The flicker excess in the band
-is weighted by the oversampling ratio. Spread evenly over the Nyquist band, a
-fraction 1/16 of each falls in the signal band. The OTA figure is about three
-times kT/C and, with the unit mismatch after rotation, sets the model's SNDR.
+transient, so noise is an estimate. The sample is the charge that the top
+plates keep as P1E opens, so the input sampling in P1 gives 2kT/Cs referred to
+the input, with Cs = 0.8 pF a side: 102 µV rms per sample at 27 C and 114 µV
+at 105 C. The model takes the smaller .noise figure across the input units in a
+static P1 (89 µV at tt, 107 µV at ff_hot). In P2 the OTA, the summing-node
+switches and the references give 257 µV at tt in full bias, 244 µV in quarter
+bias and 316 µV at ff_hot in full bias, from .noise across the input units
+referred to the input, taken by the model bench at each corner (CI a9539df),
+with the summing node's parasitic capacitance (about 0.27 pF, from a feedback
+factor of 0.26 to 0.28) counted whole through (Cs + Cp)/Cs. The flicker excess
+in the band is weighted by the oversampling ratio. Spread evenly over the
+Nyquist band, a fraction 1/16 of each falls in the signal band. The OTA figure
+is 2.5 to 2.8 times kT/C and, with the unit mismatch after rotation, sets the
+model's SNDR.
 
 Power
 -----

@@ -439,7 +439,7 @@ Model SNDR at ff and in quarter bias
    the 500 kHz band at tt, ss_hot and ss_cold, but 63.85 dB at ff_hot, and in
    the 125 kHz band 63.54 dB at tt and 62.28 dB at ff_hot (CI run of
    ed12899). The largest term was the OTA noise estimate, 0.31 to 0.63 mV per
-   sample at the input against 89 to 107 uV of kT/C.
+   sample at the input against the model's 89 to 107 uV for the input sampling.
 
    Attempt 1, the noise measure. The estimate took the first integrator's
    output noise in a static P2 to the input through a feedback factor of
