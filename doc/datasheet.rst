@@ -195,8 +195,9 @@ ngspice has no periodic noise analysis and its devices are silent in a
 transient, so noise is an estimate. The sample is the charge that the top
 plates keep as P1E opens, so the input sampling in P1 gives 2kT/Cs referred to
 the input, with Cs = 0.8 pF a side: 102 µV rms per sample at 27 C and 114 µV
-at 105 C. The model takes the smaller .noise figure across the input units in a
-static P1 (89 µV at tt, 107 µV at ff_hot). In P2 the OTA, the summing-node
+at 105 C (computed). The model takes the smaller .noise figure across the input
+units in a static P1 (89 µV at tt, 107 µV at ff_hot, schematic, model bench in
+CI a9539df). In P2 the OTA, the summing-node
 switches and the references give 257 µV at tt in full bias, 244 µV in quarter
 bias and 316 µV at ff_hot in full bias, from .noise across the input units
 referred to the input, taken by the model bench at each corner (CI a9539df),

@@ -269,9 +269,10 @@ Bench CPU
 
    The residue bench runs one transient of 14 clocks, each with P1 held for
    150 ns, and took 197 s of CPU at tt and 105 C on an idle core (`signoff
-   sim` on 3ab4fcc). A largest step of 0.125 ns instead of 0.25 ns moved its
-   figure at ss and -40 C by 0.0002 %, and 0.1 ns stopped the transient with a
-   time step too small.
+   sim` on 3ab4fcc). In a copy of its `signoff sim` deck at ss and -40 C, run with
+   ngspice alone, a largest step of 0.125 ns instead of 0.25 ns moved the
+   figure by 0.0002 %, and 0.1 ns stopped the transient with a time step too
+   small.
 
 First integrator layout
    The first cut of the Magic script met these faults before it was clean.

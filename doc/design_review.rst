@@ -283,10 +283,9 @@ converter_ramp --corner C`); "CI" names the rows that `.ci/run` judges.
      - The benches and configuration (CI).
    * - FC12
      - Driven from the second integrator, the residue bench read V2's
-       settling as the amplifier's, 0.62 % at ss and -40 C.
+       settling as the amplifier's, 0.62 % at ss, -40 C (4b5058b).
      - serious
-     - V2 from a source through 100 Ohm, R read against the same P1 held
-       150 ns.
+     - V2 from a source through 100 Ohm, R against the same P1 held 150 ns.
      - residue_settling rows (CI).
    * - RP1
      - The revised flash's sampling capacitors broke the second integrator's

@@ -54,7 +54,7 @@ the worst over tt, ss_hot, ss_cold and ff_hot in both speeds.
 | First integrator phase margin | at least 55 deg | 73.7 deg (CI run of a9539df) | ss_cold | extracted | met |
 | Second integrator phase margin | at least 55 deg | 83.1 deg | ff_hot, quarter bias | schematic | met |
 | Residue amplifier phase margin, differential and common mode | at least 55 and 45 deg | 73.2 and 58.0 deg | ff_hot | schematic | met |
-| Residue amplifier settling in its window | at most 0.5 % | 0.142 % at -40 C and 0.141 % at 105 C (signoff sim of the residue bench on 3ab4fcc) | ss, 1.62 V (0.024 to 0.083 % at tt and ff) | schematic | met |
+| Residue amplifier settling in its window | at most 0.5 % | 0.142 % at -40 C and 0.141 % at 105 C (signoff sim of the residue bench on 3ab4fcc, the same in the CI run of 3aa375b) | ss, 1.62 V (0.024 to 0.083 % at tt and ff) | schematic | met |
 | Coarse comparator offset, sigma of 30 samples | at most 8 mV | 4.89 mV (CI run of 131c444, after the bench's start-up fix) | tt | schematic | met |
 | Bias start-up after a 1 us ramp | at most 10 us | 0 us | every corner | schematic | met |
 
